@@ -1,0 +1,37 @@
+Addaf function: 15 MHz tone across a change from the 10 MHz to the 20 MHz range
+* ============================================================================
+* function.sp  Range change with a tone at the input
+* ============================================================================
+.include spice/addaf.spice
+.include benches/include/harness.inc
+
+.control
+set search10 = 0
+set search20 = 1
+.endc
+.include benches/include/trim_search.inc
+
+.control
+set num_threads=1
+
+* Both ranges run at the code picked for the 20 MHz range
+alterparam code = $code20
+alterparam rng = 1
+alterparam rng_after = 0
+alterparam tswitch = 1.5u
+alterparam sig = 0.3
+alterparam fsig = 15meg
+reset
+
+tran 0.5n 3u
+let vout = v(outp) - v(outn)
+let ocm = (v(outp) + v(outn))/2
+meas tran before rms vout from=1u to=1.5u
+meas tran after rms vout from=2.5u to=3u
+let range_step_db = 20*log10(after/before)
+let code20 = $code20
+print code20 range_step_db
+linearize ocm
+wrdata function_wave.dat ocm
+.endc
+.end

@@ -1,0 +1,139 @@
+.. ==========================================================================
+.. design_review.rst  Plan review findings and their coverage
+.. ==========================================================================
+
+Addaf design review
+===================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and who worked concrete cases by hand. The
+following table gives each failing case, its severity, the fix taken into
+the design and the bench row or run that covers it. A row that names a part
+not yet built says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A single replica diode in a two-resistor string puts vcm at
+       (vdd - VGS)/2, 95 mV low at slow_cold, which takes the NMOS tails
+       to about 0.04 V.
+     - High
+     - Symmetric string (R, replica diode, tap, R, matched diode) in
+       vcm_buffer, follower mirrored from the string current.
+     - Row vcm_error (power.vcm_err_mv) at every corner, startup.vcm_err_mv,
+       and the fast hot 1.08 V crossing run of benches/blocks/bias_vcm.sp.
+   * - 2
+     - The CMFB loop closes inside mnmc_amp, so its phase margin could not
+       be measured on the drawn amplifier.
+     - High
+     - cmfb_out and cmfb_in are separate pins of mnmc_amp, joined in
+       mfb_biquad through the common-mode probe.
+     - Row stability_cm (stability.cm_pm_deg) at every corner. On the
+       extracted amplifier: not yet built (layout step).
+   * - 3
+     - Off C2 units tied to vcm hang up to 4.8 pF on an amplifier output and
+       couple 11.6 pF of output common mode onto vcm.
+     - High
+     - An off C2 unit has its free plate shorted to its own amplifier
+       output, break before make from range_trim_driver.
+     - Rows stability_dm and stability_cm at codes 0 and 15 in both ranges,
+       power at tt, function and range_change_settling.
+   * - 4
+     - The C2 switches at the virtual ground have 0.54 V of gate drive at
+       1.08 V, the PMOS half is off at slow_cold, and a long NMOS has a
+       large Ron Cgg, so Cin and peaking grow.
+     - Medium
+     - NMOS C2 switches of L 0.5 um sized for Ron C of at most 0.1 ns at
+       slow_cold, a small PMOS beside them, Cin kept under 0.6 pF.
+     - Rows peaking_10m and peaking_20m at slow_cold and slow_hot, and the
+       switch Ron at slow_cold in doc/notes/cap_bank_switches.md.
+   * - 5
+     - The gm2 tail was left out of the headroom budget and had 0.02 to
+       0.07 V at slow_cold.
+     - Medium
+     - Stage-1 loads at about 0.05 V overdrive, at least 0.12 V for the
+       gm2 tail at slow_cold.
+     - Operating points in doc/notes/amp_operating_points.md, rows thd and
+       stability_dm at slow_cold.
+   * - 6
+     - A 25 um2 input pair gives 1.33 to 1.48 mV of input offset sigma, so
+       a 30-sample estimate can read above 15 mV.
+     - Medium
+     - Input pair W L of at least 40 um2 at L of at least 0.5 um, loads of
+       at least 20 um2.
+     - Row offset, 30 mismatch samples at every corner.
+   * - 7
+     - The CI budget left out the faults and the build, and a fault on a
+       transient row reruns it at every corner.
+     - Medium
+     - The circuit fault is aimed at an ac row. The model takes its clipping
+       from a DC sweep (not yet built).
+     - CI wall time reported in each closing note.
+   * - 8
+     - C1 off plates floated near vcm, so a change to the 10 MHz range
+       stepped the internal common mode by about 0.2 V, and off-switch
+       leakage skewed the 20 MHz cutoff at the fast hot crossing.
+     - Low
+     - A weak always-on pull-down on each off C1 plate, minimum-length C1
+       switches, a code picked per range.
+     - Rows function and range_change_settling, and the fast hot leakage
+       run recorded in doc/notes/cap_bank_switches.md.
+   * - 9
+     - The noise budget at 125 C scaled temperature only. After trim at
+       slow_hot the resistors alone give 222 uVrms.
+     - Low
+     - slow_hot after trim is taken as the binding noise case.
+     - Row noise at every corner, after the trim search.
+   * - 10
+     - The high-Q section's internal peak was given as 7.7 dB. It is 3.0 dB
+       at 0.84 of its pole frequency.
+     - Low
+     - Figure corrected. The low-Q section still comes first.
+     - Nothing further needed.
+
+2. Second review cases
+----------------------
+
+Two further cases were raised against the plan. The following table gives
+each with its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - At power-up with the outputs at 0 V the input pairs are off, and if
+       the fixed stage-2 load current exceeds the gm2 tail current the
+       outputs can stay latched at 0 V while the start-up row, which only
+       times settling to the final value, still passes.
+     - High
+     - The fixed part of the stage-2 load current is kept below the gm2
+       tail current at every corner, and the start-up bench reports each
+       biquad's final output common mode against vdd/2.
+     - Row startup_common_mode (startup.ocm_err_mv within 50 mV) at every
+       corner, and the start-up rule in doc/notes/amp_operating_points.md.
+   * - 12
+     - A trim code set once at -40 C leaves a wcs part about 7 % low in the
+       20 MHz range at 125 C, while every cutoff row passes because each
+       corner picks its own code by sweep.
+     - Medium
+     - Not yet built. The calibration logic must offer a recalibration
+       request between chirps and offset its search threshold for the
+       finite-GBW loss, and the cutoffs must be checked at each corner with
+       the code that the logic picks.
+     - Listed in signoff/pending (calibration_recalibration).

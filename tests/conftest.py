@@ -1,0 +1,7 @@
+# ============================================================================
+# conftest.py  Import path for the bench measurements
+# ============================================================================
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))

@@ -1,0 +1,9 @@
+# Feedback switch finger width
+
+## 1. Failure
+
+The feedback switches were first drawn in 2n fingers of sw/2. At slow_cold the biquad 2 bank (3 um fingers) measured Ron x C = 0.12 ns on group bb, above the 0.1 ns target, although a 5 um finger device had promised 0.085 ns.
+
+## 2. Cause and fix
+
+At 0.54 V of gate drive the overdrive is only about 0.1 V, and the threshold of the L = 0.4 um device rises by about 10 mV per step from 6.5 um to 5 um to 3 um fingers. The switches are now drawn with one finger of sw per unit, which brings biquad 2 to 0.099 ns and biquad 1 to 0.093 ns.

@@ -1,0 +1,95 @@
+# Capacitor bank switches
+
+## 1. Design
+
+Each MFB biquad side contains one shunt bank (C1, node X to vss) and one feedback bank (C2, virtual ground vg to amplifier output). Both are built from a unit Cu = C/24 of cap_cmim. Bank A holds 17 fixed units and binary groups of 1, 2, 4 and 8 units, so code 7 gives 24 units. Bank B is a copy of bank A whose 17-unit group (bb) follows range_sel and whose binary groups follow range_sel AND trim[i]. Bank B doubles C in the 10 MHz range.
+
+In cap_bank_shunt every switched group is an NMOS of minimum length from its plate to vss, with the drain (inner diffusion) on the plate. An off plate is held by a diode-connected NMOS (0.3/1 um) and by the leakage of its own switch, both to vss. In cap_bank_feedback the bottom plate (c1) of every unit is on out. A switched unit ends on a free plate that is connected to vg by an NMOS of L = 0.4 um (gate on_x, drain on vg), helped by a small PMOS (gate off_x, body vdd). A small NMOS (gate off_x) shorts the plate of an off unit to out. The vdd port of cap_bank_shunt is kept for the port order but is not connected (see banks_pulldown.md).
+
+range_trim_driver decodes on_a[i] = trim[i], on_bb = range_sel and on_b[i] = range_sel AND trim[i]. Every group has a cross-coupled NOR pair, so off_x rises only after on_x has fallen and on_x rises only after off_x has fallen. The feedback into each NOR is taken from the buffered output, so the gap includes the full load edge. The driver is static CMOS with no static current.
+
+## 2. Instantiation
+
+The biquad level must instantiate the banks with the following parameters. Unit sizes are the smallest squares on a 10 nm grid that give C/24 with the kit's 1.5 fF/um2 and 40 aF/um. The smallest unit (5.27 um) is well above the kit minimum of 1.14 um width and 1.3 um2.
+
+| biquad | cell | cw, cl (um) | Cu typ (pF) | sw (um) |
+|---|---|---|---|---|
+| 1 | cap_bank_shunt | 13.34 | 0.2691 | 5 |
+| 1 | cap_bank_feedback | 8.20 | 0.1022 | 12 |
+| 2 | cap_bank_shunt | 20.76 | 0.6498 | 12 |
+| 2 | cap_bank_feedback | 5.27 | 0.0425 | 6 |
+
+A group of n units has a main switch of width n x sw. The shunt switch is drawn in 2n fingers of sw/2, the feedback switch in n fingers of sw, because fingers below about 5 um raise the threshold of the L = 0.4 um device by 10 to 20 mV, which is a large share of its 0.1 V overdrive.
+
+## 3. Switch resistance at slow_cold
+
+Ron was measured on group bb (17 units) as the real part of the admittance difference between range 1 and range 0 at code 0 and 200 MHz, and is scaled by 17/n for the other groups. Ron x C is the same for every group because width and capacitance both scale with n. The unit capacitance is taken at cap_wcs (1.1 x typical).
+
+| bank | n = 1 | n = 2 | n = 4 | n = 8 | n = 17 | Ron x C (ns) | target (ns) |
+|---|---|---|---|---|---|---|---|
+| biquad 1 C1 | 156 ohm | 78 ohm | 39 ohm | 19.6 ohm | 9.2 ohm | 0.046 | 0.05 |
+| biquad 2 C1 | 60 ohm | 30 ohm | 15 ohm | 7.5 ohm | 3.5 ohm | 0.043 | 0.05 |
+| biquad 1 C2 | 824 ohm | 412 ohm | 206 ohm | 103 ohm | 48.5 ohm | 0.093 | 0.1 |
+| biquad 2 C2 | 2.12 kohm | 1.06 kohm | 531 ohm | 266 ohm | 125 ohm | 0.099 | 0.1 |
+
+The feedback switches have little headroom. The gate drive at slow_cold is vdd - vcm = 0.54 V. With 0.54 V of source-to-bulk bias the threshold of the L = 0.4 um switch is 0.42 V to 0.44 V (depending on finger width), so the overdrive is only 0.10 V to 0.12 V. The PMOS is off at that corner. L = 0.4 um was chosen because Ron per width is flat between 0.4 and 0.5 um, while the channel capacitance per width is 20 % lower than at 0.5 um. Shorter lengths lose to the rising threshold (L = 0.13 um gives ten times the resistance).
+
+## 4. Virtual-ground capacitance
+
+The capacitance that the switches of one feedback bank put on vg (with out held at AC ground, C2 itself subtracted) is listed below, measured at the range cutoff. An on switch contributes its whole channel and both junctions, an off switch its vg junction and overlap.
+
+| bank | corner | code 7, 20 MHz | code 15, 20 MHz | code 7, 10 MHz | code 15, 10 MHz |
+|---|---|---|---|---|---|
+| biquad 1 C2 | tt | 0.75 pF | 1.20 pF | 2.09 pF | 2.99 pF |
+| biquad 1 C2 | slow_cold | 0.72 pF | 1.12 pF | 1.93 pF | 2.73 pF |
+| biquad 2 C2 | tt | 0.38 pF | 0.61 pF | 1.06 pF | 1.51 pF |
+| biquad 2 C2 | fast_cold | 0.40 pF | 0.65 pF | 1.14 pF | 1.63 pF |
+
+These values do not fit the amplifier budget of about 0.6 pF per side for the whole virtual ground. The ratio of switch capacitance to switched C2 is set by Ron x C and the 0.1 V overdrive, not by the sizing, so it can only be lowered by relaxing the 0.1 ns target (Cvg scales with sw, Ron x C with 1/sw) or by more gate drive. This must be settled at the biquad level before the amplifier compensation is fixed.
+
+## 5. Off groups in the fast hot crossing
+
+With mos_ff at 125 C and 1.08 V, the subthreshold leakage of the off shunt switches is the only path from an off plate to vss. The table gives the parallel resistance and capacitance at node X of the biquad 2 shunt bank at code 0 in the 20 MHz range, where every switched group is off.
+
+| corner | R at 1 MHz | R at 20 MHz | C at 1 MHz | C at 20 MHz |
+|---|---|---|---|---|
+| tt | 4.5 Mohm | 4.3 Mohm | 11.41 pF | 11.41 pF |
+| slow_hot | 613 kohm | 606 kohm | 12.53 pF | 12.53 pF |
+| fast_cold | 22 Mohm | 18 Mohm | 10.31 pF | 10.31 pF |
+| ff, 125 C, 1.08 V | 24.5 kohm | 23.3 kohm | 12.89 pF | 11.43 pF |
+
+In the fast hot crossing the off groups are partly reconnected at 1 MHz (1.5 pF extra), where C1 has no effect on the response because X is close to AC ground. At the cutoff the off groups are open again and leave a 23 kohm shunt at X, about 3 % of the admittance of the three 2 kohm resistors. Its effect on the passband gain near the cutoff should be checked at the biquad level in that crossing.
+
+## 6. Capacitance per code
+
+The bench measures one side of biquad 2 at the nominal cutoff of each range. The residual of the off groups (junctions of the off switches) adds about 2 % to C1 at code 7, and C2 is within 0.1 % of 24 units.
+
+| corner | range | C1 code 0 | C1 code 7 | C1 code 15 | C2 code 0 | C2 code 7 | C2 code 15 |
+|---|---|---|---|---|---|---|---|
+| tt | 20 MHz | 11.41 pF | 15.90 pF | 21.04 pF | 0.723 pF | 1.020 pF | 1.360 pF |
+| tt | 10 MHz | 22.33 pF | 31.31 pF | 41.59 pF | 1.445 pF | 2.040 pF | 2.720 pF |
+| slow_cold | 20 MHz | 12.51 pF | 17.45 pF | 23.10 pF | 0.793 pF | 1.120 pF | 1.493 pF |
+| slow_cold | 10 MHz | 24.52 pF | 34.41 pF | 45.71 pF | 1.586 pF | 2.240 pF | 2.986 pF |
+| slow_hot | 20 MHz | 12.53 pF | 17.47 pF | 23.12 pF | 0.794 pF | 1.120 pF | 1.494 pF |
+| slow_hot | 10 MHz | 24.54 pF | 34.43 pF | 45.74 pF | 1.587 pF | 2.241 pF | 2.988 pF |
+| fast_cold | 20 MHz | 10.31 pF | 14.35 pF | 18.97 pF | 0.652 pF | 0.920 pF | 1.226 pF |
+| fast_cold | 10 MHz | 20.13 pF | 28.20 pF | 37.44 pF | 1.303 pF | 1.840 pF | 2.453 pF |
+
+For biquad 1 at tt the same bench gives C1 = 6.59 pF and C2 = 2.452 pF at code 7 in the 20 MHz range.
+
+## 7. Driver timing
+
+The break-before-make gap is the time from the falling output crossing 10 % of vdd to the rising output crossing 10 %, with the load of both biquads and both sides on every output.
+
+| corner | bb make | bb break | a3 make | a3 break | on_bb rise 10-90 % |
+|---|---|---|---|---|---|
+| tt | 112 ps | 140 ps | 127 ps | 92 ps | 173 ps |
+| slow_cold | 189 ps | 256 ps | 209 ps | 174 ps | 200 ps |
+| slow_hot | 176 ps | 230 ps | 199 ps | 154 ps | 248 ps |
+| fast_cold | 72 ps | 86 ps | 81 ps | 54 ps | 127 ps |
+
+In the feedback bank the on switch stops conducting once on_x falls below about vcm + Vth, and the short switch starts only above the same level, so the margin seen by the switches is larger than the logic gap.
+
+## 8. Verification
+
+The figures above come from benches/blocks/cap_banks.sp at tt, slow_cold, slow_hot, fast_cold and the ff, 125 C, 1.08 V crossing, with the biquad 2 banks under test. The biquad 1 figures come from the same deck with the banks under test swapped to the biquad 1 sizes (tt and slow_cold only). Neither mismatch, charge injection at a range change, nor the start-up rest level of the off plates was simulated in a transient.
