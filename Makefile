@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/addaf.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists test unit signoff sim plot clean
+.PHONY: all netlists test unit signoff sim plot blocks clean
 all: netlists
 
 # ----------------------------------------------------------------------------
@@ -40,6 +40,13 @@ sim: netlists
 plot: netlists
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) scripts/plot_ac.py build/signoff/addaf.sim.ac/spec/ac/tt doc/plots/ac_response_tt.png
+
+# ----------------------------------------------------------------------------
+# Block testbenches, outside CI (make blocks CORNER=slow_cold)
+# ----------------------------------------------------------------------------
+CORNER ?= tt
+blocks: netlists
+	for deck in benches/blocks/*.sp; do scripts/run_block_bench.sh $$deck $(CORNER) || exit 1; done
 
 clean:
 	rm -rf build

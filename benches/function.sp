@@ -8,6 +8,7 @@ Addaf function: 15 MHz tone across a change from the 10 MHz to the 20 MHz range
 .control
 set search10 = 0
 set search20 = 1
+set finish = 20
 .endc
 .include benches/include/trim_search.inc
 
@@ -15,13 +16,9 @@ set search20 = 1
 set num_threads=1
 
 * Both ranges run at the code picked for the 20 MHz range
-alterparam code = $code20
-alterparam rng = 1
-alterparam rng_after = 0
-alterparam tswitch = 1.5u
-alterparam sig = 0.3
-alterparam fsig = 15meg
-reset
+alter @vrange[pwl] = [ 0 $&supply 1.5u $&supply 1.5002u 0 ]
+alter @vsigp[sin] = [ 0 0.15 15meg ]
+alter @vsign[sin] = [ 0 -0.15 15meg ]
 
 tran 0.5n 3u
 let vout = v(outp) - v(outn)

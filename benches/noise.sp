@@ -8,14 +8,12 @@ Addaf noise: integrated output noise, 20 MHz range, estimate from .noise
 .control
 set search10 = 0
 set search20 = 1
+set finish = 20
 .endc
 .include benches/include/trim_search.inc
 
 .control
 set num_threads=1
-alterparam rng = 0
-alterparam code = $code20
-reset
 
 * Differential output, 1 kHz to 20 MHz
 noise v(outp,outn) vsigp dec 50 1k 20meg

@@ -1,66 +1,93 @@
 * ============================================================================
 * trim_search.inc  AC search for the trim code of each range
 * ============================================================================
-* Set search10 and search20 before this block. It leaves code10 and code20
-* (the codes whose -3 dB frequency lies nearest 10 MHz and 20 MHz) and
-* fc10_code7 and fc20_code7 (the untrimmed cutoffs), with the pins at code 7.
+* Set search10, search20 and finish (10 or 20) before this block. It leaves
+* code10 and code20 (the codes whose -3 dB frequency lies nearest 10 MHz and
+* 20 MHz), fc10_code7 and fc20_code7 (the untrimmed cutoffs), and the pins at
+* the range named by finish with its picked code. The pins are moved by
+* alter, not alterparam, because a reset reloads the models and costs more
+* than the analysis.
 
 .control
 set code10 = 7
 set code20 = 7
+let supply = @vsup[dc]
+
+foreach band 0 1
+  if $band = 0
+    set wanted = $search20
+    let target = 20e6
+    let level = 0
+  else
+    set wanted = $search10
+    let target = 10e6
+    let level = supply
+  end
+  if $wanted = 1
+    alter vrange dc = $&level
+    set best = 1e9
+    foreach candidate 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
 * ----------------------------------------------------------------------------
-* 20 MHz range
+* Trim pins for this code
 * ----------------------------------------------------------------------------
-if $search20 = 1
-  alterparam rng = 0
-  set best = 1e9
-  foreach candidate 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam code = $candidate
-    reset
-    ac dec 200 1meg 60meg
-    let gd = db(v(outp) - v(outn))
-    meas ac glow find gd at=1meg
-    let gcut = glow - 3
-    meas ac fcut when gd = gcut fall=1
-    let miss = abs(fcut/20e6 - 1)
-    if miss < $best
-      set best = $&miss
-      set code20 = $candidate
+      let code = $candidate
+      let level = supply*(code - 2*floor(code/2))
+      alter vtrim0 dc = $&level
+      let level = supply*(floor(code/2) - 2*floor(code/4))
+      alter vtrim1 dc = $&level
+      let level = supply*(floor(code/4) - 2*floor(code/8))
+      alter vtrim2 dc = $&level
+      let level = supply*floor(code/8)
+      alter vtrim3 dc = $&level
+
+* ----------------------------------------------------------------------------
+* Cutoff against the range's target
+* ----------------------------------------------------------------------------
+      let fstart = target/20
+      let fstop = target*2.5
+      ac dec 100 $&fstart $&fstop
+      let gd = db(v(outp) - v(outn))
+      let gcut = gd[0] - 3
+      meas ac fcut when gd = gcut fall=1
+      let miss = abs(fcut/target - 1)
+      if miss < $best
+        set best = $&miss
+        if $band = 0
+          set code20 = $candidate
+        else
+          set code10 = $candidate
+        end
+      end
+      if $candidate = 7
+        if $band = 0
+          set fc20_code7 = $&fcut
+        else
+          set fc10_code7 = $&fcut
+        end
+      end
+      destroy all
     end
-    if $candidate = 7
-      set fc20_code7 = $&fcut
-    end
-    destroy all
   end
 end
 
 * ----------------------------------------------------------------------------
-* 10 MHz range
+* Pins at the finishing range and its code
 * ----------------------------------------------------------------------------
-if $search10 = 1
-  alterparam rng = 1
-  set best = 1e9
-  foreach candidate 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam code = $candidate
-    reset
-    ac dec 200 500k 30meg
-    let gd = db(v(outp) - v(outn))
-    meas ac glow find gd at=500k
-    let gcut = glow - 3
-    meas ac fcut when gd = gcut fall=1
-    let miss = abs(fcut/10e6 - 1)
-    if miss < $best
-      set best = $&miss
-      set code10 = $candidate
-    end
-    if $candidate = 7
-      set fc10_code7 = $&fcut
-    end
-    destroy all
-  end
+if $finish = 10
+  let code = $code10
+  let level = supply
+else
+  let code = $code20
+  let level = 0
 end
-
-alterparam rng = 0
-alterparam code = 7
+alter vrange dc = $&level
+let level = supply*(code - 2*floor(code/2))
+alter vtrim0 dc = $&level
+let level = supply*(floor(code/2) - 2*floor(code/4))
+alter vtrim1 dc = $&level
+let level = supply*(floor(code/4) - 2*floor(code/8))
+alter vtrim2 dc = $&level
+let level = supply*floor(code/8)
+alter vtrim3 dc = $&level
 .endc
