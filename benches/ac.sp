@@ -30,6 +30,7 @@ foreach band 20 10
     let target = 10e6
   end
   alter vrange dc = $&level
+  alter @vrange[pwl] = [ 0 $&level 1 $&level ]
   let level = supply*(code - 2*floor(code/2))
   alter vtrim0 dc = $&level
   let level = supply*(floor(code/2) - 2*floor(code/4))

@@ -13,11 +13,11 @@
 xbq1 vdd vss inp inn midp midn vcm ibn1 ibp1
 + on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ mfb_biquad r1l=7.32u c1w=13.34u c1l=13.34u c1sw=5u  c2w=8.2u  c2l=8.2u  c2sw=12u
++ mfb_biquad r1l=7.32u c1w=12.64u c1l=12.64u c1sw=5u  c2w=8.08u c2l=8.08u c2sw=12u
 xbq2 vdd vss midp midn outp outn vcm ibn2 ibp2
 + on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ mfb_biquad r1l=7.51u c1w=20.76u c1l=20.76u c1sw=12u c2w=5.27u c2l=5.27u c2sw=6u
++ mfb_biquad r1l=7.51u c1w=19.39u c1l=19.39u c1sw=12u c2w=5.27u c2l=5.27u c2sw=6u
 
 * ----------------------------------------------------------------------------
 * Bias, common mode, switch drive

@@ -6,7 +6,9 @@
 * 20 MHz), fc10_code7 and fc20_code7 (the untrimmed cutoffs), and the pins at
 * the range named by finish with its picked code. The pins are moved by
 * alter, not alterparam, because a reset reloads the models and costs more
-* than the analysis.
+* than the analysis. The range pin's PWL is altered with its DC value,
+* because an operating point that fails to converge falls back to a
+* transient one, which takes the PWL value at time 0.
 
 .control
 set code10 = 7
@@ -25,6 +27,7 @@ foreach band 0 1
   end
   if $wanted = 1
     alter vrange dc = $&level
+    alter @vrange[pwl] = [ 0 $&level 1 $&level ]
     set best = 1e9
     foreach candidate 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
@@ -82,6 +85,7 @@ else
   let level = 0
 end
 alter vrange dc = $&level
+alter @vrange[pwl] = [ 0 $&level 1 $&level ]
 let level = supply*(code - 2*floor(code/2))
 alter vtrim0 dc = $&level
 let level = supply*(floor(code/2) - 2*floor(code/4))
