@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from waveform import MeasurementError, read_columns, signoff_dir
+from waveform import MeasurementError, read_columns, run, signoff_dir
 
 
 def settling_time(time, signal, tolerance, start=0.0, final_span=0.0):
@@ -68,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"settling: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "settling")

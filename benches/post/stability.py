@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from loopgain import loop_gain, phase_margin, worst
-from waveform import MeasurementError, read_columns, signoff_dir
+from waveform import MeasurementError, read_columns, run, signoff_dir
 
 SECTIONS = (1, 2)
 BANDS = (0, 1)
@@ -40,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "stability")

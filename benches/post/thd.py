@@ -10,7 +10,7 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from waveform import MeasurementError, read_columns, signoff_dir
+from waveform import MeasurementError, read_columns, run, signoff_dir
 
 
 def harmonics(time, signal, fundamental, periods, count):
@@ -58,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "thd")

@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import os
+import sys
 
 import numpy
 
@@ -58,3 +59,12 @@ def signoff_dir():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return folder
+
+
+def run(main, name):
+    """Run a measurement, turning a MeasurementError into a failed exit."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -7,21 +7,20 @@ Two multiple-feedback biquads are cascaded, the low-Q section (Q 0.541) first. E
 ## 1. Block diagram
 
 ```
-                 range_sel, trim[3:0]
-                         |
-                 +-------+--------+
-                 | range_trim_    |  on/off gate drive, break before make
-                 |    driver      |
-                 +---+--------+---+
-                     |        |
- inp --+-----------+-v------+ +-v------------+
- inn --+  (100 ohm | biquad 1 |-| biquad 2     |--- outp, outn (2 pF each)
-          source)  | Q 0.541  | | Q 1.307      |
-                   +----^-----+ +----^---------+
-                        |            |
-                 +------+------------+------+
-                 | bias_mirror (ibias 20 uA) |     vcm_buffer --- vcm
-                 +---------------------------+
+                     range_sel, trim[3:0]
+                             |
+                    +--------+----------+
+                    | range_trim_driver |   gate drive, break before make
+                    +----+---------+----+
+                         |         |
+               +---------v--+   +--v----------+
+ inp, inn ---->| biquad 1   |-->| biquad 2    |----> outp, outn
+ (100 ohm      | Q 0.541    |   | Q 1.307     |      (2 pF each)
+  source)      +-----^------+   +-----^-------+
+                     |                |
+               +-----+----------------+-----+
+               | bias_mirror (ibias 20 uA)  |    vcm_buffer ----> vcm
+               +----------------------------+
 ```
 
 Each biquad holds one mnmc_amp, three rppd resistors per side, a shunt bank C1 from its internal node to vss and a feedback bank C2 from the output to the virtual ground. Bank B of every bank doubles C in the 10 MHz range, so both ranges use the same resistors and the same trim code.
@@ -42,30 +41,30 @@ The top cell addaf (spice/addaf.spice) has the following ports.
 
 ## 3. Results
 
-The following table gives every row of the specification at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V). Each figure comes from the schematic netlists of the cells, with estimated wire loads and no layout, and was made by `signoff sim signoff/addaf.toml BENCH --corner tt` on the design as committed. CI judges every row at tt, slow_cold, slow_hot and fast_cold with `signoff run`. Noise is an estimate from .noise.
+The following table gives every row of the specification at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold. Each figure comes from the schematic netlists of the cells, with estimated wire loads and no layout. The tt figures were made by `signoff sim signoff/addaf.toml BENCH --corner tt`, and the worst figures by the CI run of `signoff run signoff/addaf.toml` on commit d833b43 (2026-12-24, SIGNOFF OPEN, every transistor row met at every corner). Noise is an estimate from .noise.
 
-| Row | Limit | tt figure | Bench |
-|---|---|---|---|
-| cutoff_20m (after trim, code 7) | within ±5 % | -0.10 % | ac |
-| cutoff_10m (after trim, code 7) | within ±5 % | -0.09 % | ac |
-| untrimmed cutoff at code 7, 20 MHz / 10 MHz range | reported | 19.98 MHz / 9.99 MHz | ac |
-| gain_20m / gain_10m | 0 dB ±0.5 dB | -0.042 dB / -0.042 dB | ac |
-| peaking_20m / peaking_10m | at most 0.5 dB | 0 dB / 0 dB | ac |
-| attenuation_20m / attenuation_10m at ten times the cutoff | at least 60 dB | 79.1 dB / 78.2 dB | ac |
-| thd, 0.6 Vppd, 2 MHz, 10 MHz range, 1.08 V | at most -46 dB | -89.0 dB | thd |
-| thd_stretch | at most -55 dB | -89.0 dB | thd |
-| noise, 1 kHz to 20 MHz, 20 MHz range (.noise estimate) | at most 300 uVrms | 192 uVrms | noise |
-| offset, three sigma of 30 mismatch samples | within ±15 mV | 7.66 mV | offset |
-| power | at most 25 mW | 16.8 mW | power |
-| function_typical and function (15 MHz tone, 20 MHz over 10 MHz range) | at least 10 dB | 12.8 dB | function |
-| range_change_settling (stretch) | at most 200 ns | 22.5 ns | function |
-| stability_dm, worst of both amplifiers, ranges and codes 0 and 15 | at least 45 deg | 66.0 deg | stability |
-| stability_cm, worst of both amplifiers, ranges and codes 0 and 15 | at least 45 deg | 64.6 deg | stability |
-| startup, output common mode within 10 mV | at most 5 us | 1.16 us | startup |
-| startup_common_mode (own row), worst biquad against vdd/2 | within ±50 mV | -3.8 mV | startup |
-| vcm_error (own row), vcm against vdd/2 | within ±20 mV | -2.5 mV | power |
-| model_cutoff_10m, model_cutoff_20m | within ±3 % | not built yet | |
-| calibration rows | as locked | not built yet | |
+| Row | Limit | tt | Worst (corner) | Bench |
+|---|---|---|---|---|
+| cutoff_20m, after trim | within ±5 % | -0.10 % | +2.11 % (slow_hot) | ac |
+| cutoff_10m, after trim | within ±5 % | -0.09 % | +2.32 % (slow_hot) | ac |
+| untrimmed cutoff at code 7, 20 MHz / 10 MHz range | reported | 19.98 / 9.99 MHz | see below | ac |
+| gain_20m / gain_10m | 0 dB ±0.5 dB | -0.042 / -0.042 dB | -0.057 dB (fast_cold) | ac |
+| peaking_20m / peaking_10m | at most 0.5 dB | 0 / 0 dB | 0.071 dB (slow_hot) | ac |
+| attenuation_20m / attenuation_10m at ten times the cutoff | at least 60 dB | 79.1 / 78.2 dB | 78.1 dB (fast_cold) | ac |
+| thd, 0.6 Vppd, 2 MHz, 10 MHz range, 1.08 V | at most -46 dB | -89.0 dB | -82.5 dB (slow_hot) | thd |
+| thd_stretch | at most -55 dB | -89.0 dB | -82.5 dB (slow_hot) | thd |
+| noise, 1 kHz to 20 MHz, 20 MHz range (.noise estimate) | at most 300 uVrms | 192 uVrms | 239 uVrms (slow_hot) | noise |
+| offset, three sigma of 30 mismatch samples | within ±15 mV | 7.66 mV | 7.89 mV (slow_cold) | offset |
+| power | at most 25 mW | 16.8 mW | tt only | power |
+| function_typical and function (15 MHz tone, 20 MHz over 10 MHz range) | at least 10 dB | 12.8 dB | 12.5 dB (slow_hot) | function |
+| range_change_settling (stretch) | at most 200 ns | 22.5 ns | 23.5 ns (slow_hot) | function |
+| stability_dm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 66.0 deg | 59.6 deg (fast_cold) | stability |
+| stability_cm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 64.6 deg | 60.7 deg (fast_cold) | stability |
+| startup, output common mode within 10 mV | at most 5 us | 1.16 us | 2.84 us (slow_hot) | startup |
+| startup_common_mode (own row), worst biquad against vdd/2 | within ±50 mV | -3.8 mV | -28.4 mV (slow_cold) | startup |
+| vcm_error (own row), vcm against vdd/2 | within ±20 mV | -2.5 mV | -14.3 mV (slow_cold) | power |
+| model_cutoff_10m, model_cutoff_20m | within ±3 % | not built yet | | |
+| calibration rows | as locked | not built yet | | |
 
 The untrimmed cutoff at code 7 in the 20 MHz range spans 16.2 MHz (slow_hot) to 24.8 MHz (fast_cold), and the search picks codes 2 and 13 there (ac bench, signoff sim at each corner). No row has been judged on an extracted layout yet, and the model and calibration rows wait for their parts. Every open item stands in signoff/pending. The AC response at tt after trim is shown below (doc/plots/ac_response_tt.png, drawn by scripts/plot_ac.py from the ac bench at tt).
 

@@ -10,7 +10,7 @@ range_trim_driver decodes on_a[i] = trim[i], on_bb = range_sel and on_b[i] = ran
 
 ## 2. Instantiation
 
-The biquad level must instantiate the banks with the following parameters. Unit sizes are the smallest squares on a 10 nm grid that give C/24 with the kit's 1.5 fF/um2 and 40 aF/um. The smallest unit (5.27 um) is well above the kit minimum of 1.14 um width and 1.3 um2.
+The figures in this note were taken with the first-cut units below, which gave the nominal capacitors of the plan. The units now instantiated in spice/addaf.spice differ by up to 7 % after the Q predistortion and re-centring of the trim, described in filter_q_enhancement.md. Unit sizes are the smallest squares on a 10 nm grid that give C/24 with the kit's 1.5 fF/um2 and 40 aF/um.
 
 | biquad | cell | cw, cl (um) | Cu typ (pF) | sw (um) |
 |---|---|---|---|---|
