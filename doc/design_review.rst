@@ -53,8 +53,11 @@ not yet built says so.
        1.08 V, the PMOS half is off at slow_cold, and a long NMOS has a
        large Ron Cgg, so Cin and peaking grow.
      - Medium
-     - NMOS C2 switches of L 0.5 um sized for Ron C of at most 0.1 ns at
-       slow_cold, a small PMOS beside them, Cin kept under 0.6 pF.
+     - NMOS C2 switches of L 0.4 um sized for Ron C of at most 0.1 ns at
+       slow_cold, with a small PMOS beside them. The switches still put
+       0.4 pF to 3 pF on the virtual ground, above the 0.6 pF of the plan,
+       and the Q rise this causes is taken out by predistorted capacitor
+       ratios (doc/notes/filter_q_enhancement.md).
      - Rows peaking_10m and peaking_20m at slow_cold and slow_hot, and the
        switch Ron at slow_cold in doc/notes/cap_bank_switches.md.
    * - 5

@@ -31,3 +31,7 @@ With the same time constant on the tail and output-load lines, the output loads 
 ## 5. Static Error at slow_cold
 
 At slow_cold the NMOS tails lose up to 20 % of their current at their low drain voltage, while the PMOS loads at the stage 2 outputs do not. The controlled loads must absorb the difference, and with a fixed part of 80 uA per side the output common mode settled 32 mV below vcm. The fixed part is now 20 uA per side and the controlled part is larger, which raises the CMFB transconductance. The error is 16 mV at slow_cold and below 4 mV at the other corners.
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout. They were made by benches/blocks/mnmc_amp_loop.sp for the phase margins at the four corners, and design-time decks around the same biquad 2 circuit, not kept in the repository, for the open common-mode gain, the bias-line coupling and the start-up dip. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

@@ -19,3 +19,7 @@ Cm2 was raised to 1.5 pF, so that gmf over Cm2 stays below gm1 over Cm1, and Cm1
 | Biquad 2, 20 MHz, nominal (deg) | 75.8 | 79.1 | 78.5 | 71.3 |
 
 Biquad 1, which drives the next biquad's 2 kohm input instead of 2 pF, has at least 78 deg in every case. The gain margin of the worst case is 17 dB at tt and 15 dB at fast_cold.
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout. They were made by design-time decks of biquad 2 and biquad 1 with nominal kit resistors and capacitors, not kept in the repository, which swept C2 at 0.71, 1.0 and 1.33 of nominal at the four corners; the filter-level stability bench (benches/stability.sp) gives the signed-off figures. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

@@ -93,3 +93,7 @@ The fixed part of the stage 2 PMOS loads is 10 % to 13 % of the gm2 tail current
 ## 6. What Was Not Run
 
 The filter-level THD was not run, only one biquad in the 10 MHz range. The switch capacitance of the capacitor banks was not added at the virtual grounds. Because it lowers the feedback factor, it is expected to raise the phase margins reported here. Noise was not integrated over the band, and no layout parasitics were included.
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout. They were made by benches/blocks/mnmc_amp_loop.sp (biquad 2, 20 MHz range, nominal values) run with scripts/run_block_bench.sh at each corner, and for the offset, input capacitance and start-up figures design-time decks not kept in the repository. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

@@ -11,3 +11,7 @@ Every strong-inversion device with 1 Mohm of channel has this channel capacitanc
 ## 3. Remaining weakness
 
 A plate that has been off since power-up is lifted towards vcm by the top plate. The diode pulls it down to about 0.34 V within 10 us at slow_cold, after which it drifts down slowly (0.27 V after 100 us), so a first range change can still give a common-mode step at node X of up to about 0.4 times that voltage. A plate that has once been on stays at 0 V because every leakage path goes to vss.
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout. They were made by design-time single-unit decks of biquad 2's shunt bank, not kept in the repository. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

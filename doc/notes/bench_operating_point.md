@@ -16,3 +16,7 @@ Two causes worked together.
 The benches now alter the PWL of the range pin together with its DC value. The sign-off configuration sets rshunt=1e12, a 1 Tohm shunt from every node to ground, which gives the solver a DC path and moves no figure: against the smallest unit capacitor it acts below 1 Hz. With it the operating points at slow_cold converge directly, and the 10 MHz search at slow_cold is monotonic (code 3, +0.14 %).
 
 The pull-down itself stays as drawn. A resistive pull-down of about 1 Mohm would give the plates a defined DC level without the option, and is listed as open in signoff/pending (shunt_bank_pulldown).
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout, and was made by the ac bench at slow_cold (signoff sim signoff/addaf.toml ac --corner slow_cold) before and after the fix.

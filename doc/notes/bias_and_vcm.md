@@ -101,3 +101,7 @@ The vcm_buffer current follows the string current, which depends on vdd - 2 VGS.
 The turnaround cascode (bias_mirror M8) is 13 mV below VDSAT at slow_hot, and the reference cascode M2 is 23 mV below VDSAT at slow_hot and 78 mV below at the crossing. The copies remain within 1.1 %, but the output impedance of the turnaround is reduced at those corners.
 
 The following checks were not run: mismatch (Monte Carlo) on the copies and on vcm, the vcm disturbance when the CMFB pairs switch on a range change, noise on vcm and on the bias outputs, and supply ramps slower than 1 us.
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout. They were made by benches/blocks/bias_vcm.sp run with the corner lines of scripts/run_block_bench.sh at the four corners and at ff, 1.08 V, 125 C. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

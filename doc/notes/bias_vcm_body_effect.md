@@ -22,3 +22,7 @@ The compensation is not exact over temperature. The VGS step from a density rati
 | 5.0           | -6.8           | +0.2    | +5.5          | -2.4           | +11.4         |
 
 The 5.2 um width centres the spread between slow_cold and the crossing.
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout. They were made by benches/blocks/bias_vcm.sp at the four corners and at ff, 1.08 V, 125 C. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

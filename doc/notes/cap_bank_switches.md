@@ -93,3 +93,7 @@ In the feedback bank the on switch stops conducting once on_x falls below about 
 ## 8. Verification
 
 The figures above come from benches/blocks/cap_banks.sp at tt, slow_cold, slow_hot, fast_cold and the ff, 125 C, 1.08 V crossing, with the biquad 2 banks under test. The biquad 1 figures come from the same deck with the banks under test swapped to the biquad 1 sizes (tt and slow_cold only). Neither mismatch, charge injection at a range change, nor the start-up rest level of the off plates was simulated in a transient.
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout. They were made by benches/blocks/cap_banks.sp with the first-cut biquad 2 units at the four corners and at ff, 1.08 V, 125 C, and the same deck with the biquad 1 units at tt and slow_cold. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

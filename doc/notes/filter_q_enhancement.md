@@ -37,3 +37,7 @@ The ac bench (signoff sim at each corner, schematic) then gives the following fi
 | fast_cold | 13 | -0.76 % | 24.83 MHz | 0 dB |
 
 At tt a first trial with the intermediate units (before the scaling) was 0.37 dB down at 0.7 of the cutoff, against 0.24 dB for an ideal Butterworth response.
+
+## Source of figures
+
+Every figure in this note comes from the schematic netlists, with no layout. The peaking before the fix and the table of section 4 come from the ac bench (signoff sim at each corner). The fitted pole frequencies and Q values and the droop at 0.7 of the cutoff come from a design-time AC deck of the whole filter at tt, code 7, whose section transfer functions were fitted by least squares, and which is not kept in the repository.
