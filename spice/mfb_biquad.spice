@@ -41,7 +41,8 @@ xc2n vgp outp vdd vss on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 * ----------------------------------------------------------------------------
 * Amplifier
 * ----------------------------------------------------------------------------
-xamp vdd vss vgp vgn ampoutp ampoutn vcm ibn ibp cmfb_out cmfb_in mnmc_amp
+xamp vdd vss vgp vgn ampoutp ampoutn vcm ibn ibp cmfb_out cmfb_in ibo nb no pb mnmc_amp
+xbiasrc vdd vss ibp nb ibo no ibn pb amp_bias_filter
 
 * Loop-gain probes
 * Zero-valued in every bench but stability, where their AC magnitudes are

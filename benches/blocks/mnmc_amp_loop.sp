@@ -10,6 +10,7 @@ mnmc_amp loop gain in biquad 2
 
 .param vdd=1.2
 .include build/netlist/mnmc_amp.spice
+.include build/netlist/amp_bias_filter.spice
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -25,7 +26,8 @@ Ribp     vdd      ibp      10meg
 * ----------------------------------------------------------------------------
 * Amplifier
 * ----------------------------------------------------------------------------
-Xamp vdd_amp 0 ainp ainn outp outn vcm ibn ibp cmfb_drive cmfb_in mnmc_amp
+Xamp vdd_amp 0 ainp ainn outp outn vcm ibn ibp cmfb_drive cmfb_in ibo nb no pb mnmc_amp
+Xfilter vdd_amp 0 ibp nb ibo no ibn pb amp_bias_filter
 
 * ----------------------------------------------------------------------------
 * Biquad 2, 20 MHz range, nominal values
@@ -72,6 +74,23 @@ op
 let supply_ma = 1e3*i(Vsupply)
 let out_cm_v = (v(outp)+v(outn))/2
 
+* saturation margin of every current source, VDS minus VDSAT
+let margin_m1t_mv = 1e3*(v(xamp.t1) - @n.xamp.xm1t.nsg13_lv_nmos[vdss])
+let margin_mft_mv = 1e3*(v(xamp.tf) - @n.xamp.xmft.nsg13_lv_nmos[vdss])
+let margin_m2t_mv = 1e3*(v(xamp.t2) - @n.xamp.xm2t.nsg13_lv_nmos[vdss])
+let margin_mct_mv = 1e3*(v(xamp.tc) - @n.xamp.xmct.nsg13_lv_nmos[vdss])
+let margin_mn3a_mv = 1e3*(v(outp) - @n.xamp.xmn3a.nsg13_lv_nmos[vdss])
+let margin_mn3b_mv = 1e3*(v(outn) - @n.xamp.xmn3b.nsg13_lv_nmos[vdss])
+let margin_mp1a_mv = 1e3*(v(vdd) - v(xamp.s1a) - @n.xamp.xmp1a.nsg13_lv_pmos[vdss])
+let margin_mp1b_mv = 1e3*(v(vdd) - v(xamp.s1b) - @n.xamp.xmp1b.nsg13_lv_pmos[vdss])
+let margin_mp2ra_mv = 1e3*(v(vdd) - v(xamp.s2a) - @n.xamp.xmp2ra.nsg13_lv_pmos[vdss])
+let margin_mp2rb_mv = 1e3*(v(vdd) - v(xamp.s2b) - @n.xamp.xmp2rb.nsg13_lv_pmos[vdss])
+let margin_mp2fa_mv = 1e3*(v(vdd) - v(xamp.s2a) - @n.xamp.xmp2fa.nsg13_lv_pmos[vdss])
+let margin_mp2fb_mv = 1e3*(v(vdd) - v(xamp.s2b) - @n.xamp.xmp2fb.nsg13_lv_pmos[vdss])
+let margin_mp2ca_mv = 1e3*(v(vdd) - v(xamp.s2a) - @n.xamp.xmp2ca.nsg13_lv_pmos[vdss])
+let margin_mp2cb_mv = 1e3*(v(vdd) - v(xamp.s2b) - @n.xamp.xmp2cb.nsg13_lv_pmos[vdss])
+let margin_mpo_mv = 1e3*(v(vdd) - v(ibo) - @n.xamp.xmpo.nsg13_lv_pmos[vdss])
+
 * differential voltage and current injection
 alter @Vdmp[acmag] = 0.5
 alter @Vdmn[acmag] = -0.5
@@ -100,6 +119,8 @@ let ti = (i(Vmp)-i(Vmn))/(-(i(Vdmp)-i(Vdmn)))
 let dm_t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
 let dm_mag = db(dm_t)
 let dm_ph = 180/pi*cph(dm_t)
+* cph may start a turn away; the loop gain is positive at low frequency
+let dm_ph = dm_ph - 360*floor((dm_ph[0] + 180)/360)
 let fr = real(frequency)
 let dc_gain_db = db(ac1.open_loop[0])
 
@@ -130,6 +151,8 @@ let ti = i(Vmc)/(-i(Vcmi))
 let cm_t = (ac3.tv*ti-1)/(ac3.tv+ti+2)
 let cm_mag = db(cm_t)
 let cm_ph = 180/pi*cph(cm_t)
+* cph may start a turn away; the loop gain is positive at low frequency
+let cm_ph = cm_ph - 360*floor((cm_ph[0] + 180)/360)
 let fr = real(frequency)
 let n = length(cm_mag)
 let k = 0
@@ -157,5 +180,20 @@ echo "cm_pm_deg = $&ac4.cm_pm_deg"
 echo "cm_ugf_hz = $&ac4.cm_ugf_hz"
 echo "supply_ma = $&op1.supply_ma"
 echo "out_cm_v = $&op1.out_cm_v"
+echo "margin_m1t_mv = $&op1.margin_m1t_mv"
+echo "margin_mft_mv = $&op1.margin_mft_mv"
+echo "margin_m2t_mv = $&op1.margin_m2t_mv"
+echo "margin_mct_mv = $&op1.margin_mct_mv"
+echo "margin_mn3a_mv = $&op1.margin_mn3a_mv"
+echo "margin_mn3b_mv = $&op1.margin_mn3b_mv"
+echo "margin_mp1a_mv = $&op1.margin_mp1a_mv"
+echo "margin_mp1b_mv = $&op1.margin_mp1b_mv"
+echo "margin_mp2ra_mv = $&op1.margin_mp2ra_mv"
+echo "margin_mp2rb_mv = $&op1.margin_mp2rb_mv"
+echo "margin_mp2fa_mv = $&op1.margin_mp2fa_mv"
+echo "margin_mp2fb_mv = $&op1.margin_mp2fb_mv"
+echo "margin_mp2ca_mv = $&op1.margin_mp2ca_mv"
+echo "margin_mp2cb_mv = $&op1.margin_mp2cb_mv"
+echo "margin_mpo_mv = $&op1.margin_mpo_mv"
 .endc
 .end
