@@ -1,13 +1,15 @@
 # ============================================================================
 # Makefile  Netlists, measurement tests, simulation and sign-off
 # ============================================================================
-CELLS    := mnmc_amp bias_mirror vcm_buffer cap_bank_shunt cap_bank_feedback range_trim_driver
+CELLS    := mnmc_amp amp_bias_filter bias_mirror vcm_buffer cap_bank_shunt cap_bank_feedback range_trim_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/addaf.toml
+AMP      := signoff/amp.toml
+GDS      := build/gds/mnmc_amp.gds
 PYTHON   ?= python3
 
-.PHONY: all netlists test unit signoff sim plot blocks clean
-all: netlists
+.PHONY: all netlists layout rules test unit signoff sim plot layout-plot blocks clean
+all: netlists layout
 
 # ----------------------------------------------------------------------------
 # Schematic netlists
@@ -18,28 +20,46 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $* build/netlist
 
 # ----------------------------------------------------------------------------
+# Amplifier layout, drawn by layout/mnmc_amp.py
+# ----------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS): layout/mnmc_amp.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mnmc_amp.py
+	test -s $(GDS)
+
+rules: $(GDS)
+	$(PYTHON) scripts/rule_check.py $(GDS)
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run $(AMP)
 	signoff run $(CONFIG)
 
-test: netlists unit
+test: netlists layout rules unit
 	@echo "== pending (signoff/pending)"; cat signoff/pending; echo "=="
+	signoff run $(AMP)
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
 # Typical run and plots
 # ----------------------------------------------------------------------------
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 
-plot: netlists
+plot: netlists layout
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) scripts/plot_ac.py build/signoff/addaf.sim.ac/spec/ac/tt doc/plots/ac_response_tt.png
+
+layout-plot: $(GDS)
+	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/mnmc_amp_layout.png
 
 # ----------------------------------------------------------------------------
 # Block testbenches, outside CI (make blocks CORNER=slow_cold)
