@@ -4,8 +4,11 @@
 # ============================================================================
 # Usage: run_block_bench.sh DECK CORNER
 # CORNER is one of tt slow_cold slow_hot fast_cold, or a crossing:
-# fast_hot_low (ff, 1.08 V, 125 C, passives bcs) and slow_cold_fast_passives
-# (ss, 1.08 V, -40 C, passives bcs).
+#   fast_hot_low             ff, 1.08 V, 125 C, passives bcs
+#   slow_hot_fast_passives   ss, 1.08 V, 125 C, passives bcs
+#   fast_cold_slow_passives  ff, 1.32 V, -40 C, passives wcs
+#   slow_cold_high           ss, 1.32 V, -40 C, passives wcs
+#   slow_cold_fast_passives  ss, 1.08 V, -40 C, passives bcs
 set -euo pipefail
 
 deck=$1
@@ -17,6 +20,9 @@ case $corner in
   slow_hot)                mos=mos_ss; res=res_wcs; cap=cap_wcs; supply=1.08; temp=125 ;;
   fast_cold)               mos=mos_ff; res=res_bcs; cap=cap_bcs; supply=1.32; temp=-40 ;;
   fast_hot_low)            mos=mos_ff; res=res_bcs; cap=cap_bcs; supply=1.08; temp=125 ;;
+  slow_hot_fast_passives)  mos=mos_ss; res=res_bcs; cap=cap_bcs; supply=1.08; temp=125 ;;
+  fast_cold_slow_passives) mos=mos_ff; res=res_wcs; cap=cap_wcs; supply=1.32; temp=-40 ;;
+  slow_cold_high)          mos=mos_ss; res=res_wcs; cap=cap_wcs; supply=1.32; temp=-40 ;;
   slow_cold_fast_passives) mos=mos_ss; res=res_bcs; cap=cap_bcs; supply=1.08; temp=-40 ;;
   *) echo "run_block_bench: unknown corner $corner" >&2; exit 2 ;;
 esac

@@ -96,3 +96,18 @@ def test_worst_picks_lowest_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(MeasurementError):
         worst({})
+
+
+def test_a_phase_that_turns_through_180_deg_above_unity_fails():
+    # magnitude 60 until 1 MHz, falling beyond; the phase climbs to +260 deg
+    magnitude = 60.0 / numpy.sqrt(1 + (FREQUENCY / 3e6) ** 2)
+    phase = numpy.radians(260.0 * (1 - numpy.exp(-FREQUENCY / 1e6)))
+    with pytest.raises(MeasurementError, match="260"):
+        phase_margin(FREQUENCY, magnitude * numpy.exp(1j * phase))
+
+
+def test_a_phase_that_stays_below_180_deg_still_gives_its_margin():
+    magnitude = 60.0 / numpy.sqrt(1 + (FREQUENCY / 3e6) ** 2)
+    phase = numpy.radians(-120.0 * (1 - numpy.exp(-FREQUENCY / 1e6)))
+    margin, _ = phase_margin(FREQUENCY, magnitude * numpy.exp(1j * phase))
+    assert margin == pytest.approx(60.0, abs=0.5)

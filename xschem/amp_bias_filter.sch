@@ -14,17 +14,19 @@ T {Tail line} 200 -440 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 200 -320 0 0 {name=p3 lab=ibp}
 N 200 -320 260 -320 {lab=ibp}
 N 260 -320 260 -290 {lab=ibp}
-C {sg13g2_pr/rppd.sym} 260 -260 0 0 {name=RBN w=0.5u l=194.34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 -260 0 0 {name=RBN w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 260 -230 260 -200 {lab=nb}
 N 260 -200 340 -200 {lab=nb}
 N 340 -200 340 -170 {lab=nb}
-C {sg13g2_pr/cap_cmim.sym} 340 -140 0 0 {name=CBN model=cap_cmim w=51.64u l=51.64u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -140 0 0 {name=CBN model=cap_cmim w=51.64u l=51.64u m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -110 0 0 {name=l1 lab=vss}
 C {devices/iopin.sym} 420 -200 0 0 {name=p4 lab=nb}
 N 340 -200 420 -200 {lab=nb}
-T {100 kohm, 4 pF, 0.4 us
-holds the tail gates against
-drain coupling} 200 -80 0 0 0.2 0.2 {layer=8}
+T {RBN about 0.3 kohm only separates the nodes:
+nb rests on the diode's 1/gm (about 4 kohm) and
+16 pF in four 4 pF plates. A larger series R lifts
+nb's impedance near 1 MHz, where the tails' Cgd
+close a positive common-mode loop through nb} 200 -80 0 0 0.2 0.2 {layer=8}
 
 T {Output load line} 600 -440 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 600 -320 0 0 {name=p5 lab=ibo}

@@ -39,15 +39,16 @@ xvcm     vdd_vcm   0  vcm  vcm_buffer
 * ----------------------------------------------------------------------------
 * Amplifier-like loads
 * ----------------------------------------------------------------------------
-* PMOS diodes from vdd on the sink outputs, NMOS diodes to vss on the sources
+* Bias diodes of the amplifier, PMOS from vdd on the sinks, NMOS to vss on
+* the sources
 vload_n1 vdd       load_n1  0
 vload_n2 vdd       load_n2  0
-xload_n1 ibn1      ibn1     load_n1  load_n1  sg13_lv_pmos  w=10u  l=0.5u  ng=2
-xload_n2 ibn2      ibn2     load_n2  load_n2  sg13_lv_pmos  w=10u  l=0.5u  ng=2
+xload_n1 ibn1      ibn1     load_n1  load_n1  sg13_lv_pmos  w=5u   l=0.5u  ng=1
+xload_n2 ibn2      ibn2     load_n2  load_n2  sg13_lv_pmos  w=5u   l=0.5u  ng=1
 vload_p1 ibp1      load_p1  0
 vload_p2 ibp2      load_p2  0
-xload_p1 load_p1   load_p1  0        0        sg13_lv_nmos  w=2u   l=1u    ng=1
-xload_p2 load_p2   load_p2  0        0        sg13_lv_nmos  w=2u   l=1u    ng=1
+xload_p1 load_p1   load_p1  0        0        sg13_lv_nmos  w=10u  l=0.5u  ng=1
+xload_p2 load_p2   load_p2  0        0        sg13_lv_nmos  w=10u  l=0.5u  ng=1
 
 .control
 set num_threads=1
@@ -66,26 +67,60 @@ let vcm_ua    = 1e6*i(vvcm)
 let total_ua  = bias_ua + vcm_ua
 let vcm_err_mv = 1000*(v(vcm) - v(vdd)/2)
 let ibias_pin_v = v(ibias_pin)
-let vds_ibn1  = v(ibn1) - v(xbias.nmos_drain1)
-let vds_ibp1  = v(xbias.pmos_drain1) - v(ibp1)
-let vds_turn  = v(xbias.pmos_cascode) - v(xbias.nmos_drain3)
-let margin_ibn1_mv = 1000*(vds_ibn1 - @n.xbias.xm4.nsg13_lv_nmos[vdss])
-let margin_ibp1_mv = 1000*(vds_ibp1 - @n.xbias.xm12.nsg13_lv_pmos[vdss])
-let margin_turn_mv = 1000*(vds_turn - @n.xbias.xm8.nsg13_lv_nmos[vdss])
-let margin_sink_mv = 1000*(v(vcm) - @n.xvcm.xm4.nsg13_lv_nmos[vdss])
+compose copies values $&ibn1_ua $&ibn2_ua $&ibp1_ua $&ibp2_ua
+let copy_err_pct = 5*vecmax(abs(copies - 20))
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_pin_v = $&ibias_pin_v"
 echo "ibn1_ua = $&ibn1_ua"
 echo "ibn2_ua = $&ibn2_ua"
 echo "ibp1_ua = $&ibp1_ua"
 echo "ibp2_ua = $&ibp2_ua"
+echo "copy_err_pct = $&copy_err_pct"
 echo "bias_ua = $&bias_ua"
 echo "vcm_ua = $&vcm_ua"
 echo "total_ua = $&total_ua"
 echo "vcm_err_mv = $&vcm_err_mv"
-echo "margin_ibn1_mv = $&margin_ibn1_mv"
-echo "margin_ibp1_mv = $&margin_ibp1_mv"
-echo "margin_turn_mv = $&margin_turn_mv"
+
+* ----------------------------------------------------------------------------
+* Saturation margins, VDS minus the model VDSAT
+* ----------------------------------------------------------------------------
+* Sinks and turnaround, mirror under cascode
+let margin_m3_mv  = 1000*(v(xbias.nmos_drain1) - @n.xbias.xm3.nsg13_lv_nmos[vdss])
+let margin_m4_mv  = 1000*(v(ibn1) - v(xbias.nmos_drain1) - @n.xbias.xm4.nsg13_lv_nmos[vdss])
+let margin_m5_mv  = 1000*(v(xbias.nmos_drain2) - @n.xbias.xm5.nsg13_lv_nmos[vdss])
+let margin_m6_mv  = 1000*(v(ibn2) - v(xbias.nmos_drain2) - @n.xbias.xm6.nsg13_lv_nmos[vdss])
+let margin_m7_mv  = 1000*(v(xbias.nmos_drain3) - @n.xbias.xm7.nsg13_lv_nmos[vdss])
+let margin_m8_mv  = 1000*(v(xbias.pmos_gate) - v(xbias.nmos_drain3) - @n.xbias.xm8.nsg13_lv_nmos[vdss])
+
+* Sources, mirror under cascode
+let margin_m11_mv = 1000*(v(vdd) - v(xbias.pmos_drain1) - @n.xbias.xm11.nsg13_lv_pmos[vdss])
+let margin_m12_mv = 1000*(v(xbias.pmos_drain1) - v(ibp1) - @n.xbias.xm12.nsg13_lv_pmos[vdss])
+let margin_m13_mv = 1000*(v(vdd) - v(xbias.pmos_drain2) - @n.xbias.xm13.nsg13_lv_pmos[vdss])
+let margin_m14_mv = 1000*(v(xbias.pmos_drain2) - v(ibp2) - @n.xbias.xm14.nsg13_lv_pmos[vdss])
+
+* Reference branches and the PMOS cascode bias
+let margin_m1_mv  = 1000*(v(xbias.nmos_drain0) - @n.xbias.xm1.nsg13_lv_nmos[vdss])
+let margin_m2_mv  = 1000*(v(xbias.nmos_gate) - v(xbias.nmos_drain0) - @n.xbias.xm2.nsg13_lv_nmos[vdss])
+let margin_m9_mv  = 1000*(v(vdd) - v(xbias.pmos_drain0) - @n.xbias.xm9.nsg13_lv_pmos[vdss])
+let margin_m10_mv = 1000*(v(xbias.pmos_drain0) - v(xbias.pmos_gate) - @n.xbias.xm10.nsg13_lv_pmos[vdss])
+let margin_m15_mv = 1000*(v(xbias.pmos_cascode) - @n.xbias.xm15.nsg13_lv_nmos[vdss])
+let margin_sink_mv = 1000*(v(vcm) - @n.xvcm.xm4.nsg13_lv_nmos[vdss])
+
+echo "margin_m3_mv = $&margin_m3_mv"
+echo "margin_m4_mv = $&margin_m4_mv"
+echo "margin_m5_mv = $&margin_m5_mv"
+echo "margin_m6_mv = $&margin_m6_mv"
+echo "margin_m7_mv = $&margin_m7_mv"
+echo "margin_m8_mv = $&margin_m8_mv"
+echo "margin_m11_mv = $&margin_m11_mv"
+echo "margin_m12_mv = $&margin_m12_mv"
+echo "margin_m13_mv = $&margin_m13_mv"
+echo "margin_m14_mv = $&margin_m14_mv"
+echo "margin_m1_mv = $&margin_m1_mv"
+echo "margin_m2_mv = $&margin_m2_mv"
+echo "margin_m9_mv = $&margin_m9_mv"
+echo "margin_m10_mv = $&margin_m10_mv"
+echo "margin_m15_mv = $&margin_m15_mv"
 echo "margin_sink_mv = $&margin_sink_mv"
 
 * ----------------------------------------------------------------------------

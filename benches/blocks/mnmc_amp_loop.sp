@@ -121,6 +121,8 @@ let dm_mag = db(dm_t)
 let dm_ph = 180/pi*cph(dm_t)
 * cph may start a turn away; the loop gain is positive at low frequency
 let dm_ph = dm_ph - 360*floor((dm_ph[0] + 180)/360)
+* largest phase of the loop gain; above 0 deg before the crossing is an inner positive loop
+let dm_phase_peak_deg = vecmax(dm_ph)
 let fr = real(frequency)
 let dc_gain_db = db(ac1.open_loop[0])
 
@@ -153,6 +155,8 @@ let cm_mag = db(cm_t)
 let cm_ph = 180/pi*cph(cm_t)
 * cph may start a turn away; the loop gain is positive at low frequency
 let cm_ph = cm_ph - 360*floor((cm_ph[0] + 180)/360)
+* largest phase of the loop gain; above 0 deg before the crossing is an inner positive loop
+let cm_phase_peak_deg = vecmax(cm_ph)
 let fr = real(frequency)
 let n = length(cm_mag)
 let k = 0
@@ -174,9 +178,11 @@ end
 
 * results
 echo "dm_pm_deg = $&ac2.dm_pm_deg"
+echo "dm_phase_peak_deg = $&ac2.dm_phase_peak_deg"
 echo "dm_ugf_hz = $&ac2.dm_ugf_hz"
 echo "dc_gain_db = $&ac2.dc_gain_db"
 echo "cm_pm_deg = $&ac4.cm_pm_deg"
+echo "cm_phase_peak_deg = $&ac4.cm_phase_peak_deg"
 echo "cm_ugf_hz = $&ac4.cm_ugf_hz"
 echo "supply_ma = $&op1.supply_ma"
 echo "out_cm_v = $&op1.out_cm_v"

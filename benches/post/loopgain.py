@@ -34,6 +34,12 @@ def phase_margin(frequency, gain):
     if abs(phase[0]) > 90:
         raise MeasurementError(f"loop gain phase {phase[0]:.1f} deg at the lowest frequency: not negative feedback")
 
+    # A loop gain that turns through 180 deg while above 1 hides an inner
+    # positive loop; its phase at the crossing would read as a margin.
+    excursion = numpy.abs(phase[magnitude > 1]).max()
+    if excursion >= 180:
+        raise MeasurementError(f"loop gain phase reaches {excursion:.1f} deg while its magnitude is above 1")
+
     crossings = numpy.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(crossings) == 0:
         raise MeasurementError("loop gain never falls through 1 in the swept range")

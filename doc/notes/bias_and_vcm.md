@@ -4,7 +4,11 @@
 
 ### 1.1 bias_mirror
 
-The cell copies the 20 uA reference at `ibias` into two NMOS sinks (`ibn1`, `ibn2`) and, through an NMOS-to-PMOS turnaround, into two PMOS sources (`ibp1`, `ibp2`). Every copy is 1:1. All branches are low-voltage cascodes with self-biased cascode gates. The reference current flows through R1 (rppd, 7.8 kohm) from the `ibias` pin, which drives the NMOS cascode gates, to the mirror gate node. The 156 mV drop sets the drain voltage of the mirror transistors, and it is the same in the reference branch and in every copy. The PMOS side is built the same way around R2 (4.7 kohm), which is kept small to leave headroom for the turnaround cascode.
+The cell copies the 20 uA reference at `ibias` into two NMOS sinks (`ibn1`, `ibn2`) and, through an NMOS-to-PMOS turnaround, into two PMOS sources (`ibp1`, `ibp2`). Every copy is 1:1 and every branch is a low-voltage cascode.
+
+On the NMOS side the reference current flows through R1 (rppd, 7.26 kohm) from the `ibias` pin, which drives the NMOS cascode gates, to the mirror gate node. The drain voltage of every NMOS mirror transistor is therefore VGS(mirror) + I R1 - VGS(cascode), about 0.25 V, and it is the same in the reference branch and in every copy while the cascodes are saturated.
+
+The PMOS cascode gate is biased by a branch of its own. An extra NMOS copy (M15) draws the reference current from vdd through R2 (rppd, 15.5 kohm) and the diode-connected M16, a replica of the PMOS cascodes, so the PMOS mirror transistors run with VSD = I R2, about 0.33 V at tt. M15 has no cascode and runs about 6 % high at tt, which moves the cascode bias by a few millivolts only. The turnaround copy (M7, M8) feeds the PMOS mirror gate directly, and R2 is not in series with it. This leaves vdd - VSG(M9) for the turnaround, which is what keeps M7 and M8 saturated at 1.08 V.
 
 The ports are listed below in subcircuit order.
 
@@ -18,18 +22,21 @@ The ports are listed below in subcircuit order.
 | ibn2  | output    | 20 uA sink for amplifier 2 |
 | ibp2  | output    | 20 uA source for amplifier 2 |
 
-The `ibias` pin sits at 0.52 V to 0.63 V across the corners (one VGS plus the R1 drop). At slow_cold this leaves 0.45 V across the reference source.
+The `ibias` pin sits at 0.42 V to 0.57 V across the corners (one VGS plus the R1 drop). At slow_cold this leaves 0.51 V across the reference source.
 
-The devices are sized as follows.
+The devices are sized as follows. Every finger is 10 um wide.
 
-| Devices            | Role                    | W/L (um) | ng |
-|--------------------|-------------------------|----------|----|
-| M1, M3, M5, M7     | NMOS mirror             | 10/4     | 2  |
-| M2, M4, M6, M8     | NMOS cascode            | 20/1     | 4  |
-| M9, M11, M13       | PMOS mirror             | 40/2     | 4  |
-| M10, M12, M14      | PMOS cascode            | 40/1     | 4  |
-| R1                 | rppd, NMOS cascode bias | 1/30     |    |
-| R2                 | rppd, PMOS cascode bias | 1/18     |    |
+| Devices             | Role                        | W/L (um) | ng | Reason |
+|---------------------|-----------------------------|----------|----|--------|
+| M1, M3, M5, M7, M15 | NMOS mirror                 | 10/2     | 1  | VDSAT at 125 C low enough for the sink stack at 1.08 V |
+| M2                  | NMOS reference cascode      | 120/1    | 12 | runs linear at hot corners, and twice the width keeps its VGS near that of the copy cascodes |
+| M4, M6, M8          | NMOS cascode                | 60/1     | 6  | wide for low VDSAT |
+| M9, M11, M13        | PMOS mirror                 | 20/2     | 2  | VSG large enough to hold M10 near saturation at ff 125 C |
+| M10, M12, M14, M16  | PMOS cascode and its replica | 80/1    | 8  | wide for low VDSAT and low VSG |
+| R1                  | rppd, NMOS cascode bias     | 1/28     |    | sets the NMOS mirror VDS |
+| R2                  | rppd, PMOS cascode bias     | 1/60     |    | sets the PMOS mirror VSD |
+
+The lengths and R1, R2 were chosen with design-time sweeps of the cell at every corner and crossing, taking the smallest margin of the sinks and sources as the figure to maximise. The reasons behind the change from the earlier self-biased PMOS side are given in bias_mirror_headroom.md.
 
 ### 1.2 vcm_buffer
 
@@ -58,50 +65,92 @@ The devices are sized as follows.
 
 ## 2 Results
 
-Both cells were netlisted with scripts/netlist_cell.sh and simulated with benches/blocks/bias_vcm.sp at the four corners and at the crossing (mos_ff, res_bcs, 1.08 V, 125 C). The bench drives `ibias` from 20 uA in parallel with 10 Mohm and loads each `ibn` pin with a PMOS diode (10/0.5 um) from vdd and each `ibp` pin with an NMOS diode (2/1 um) to vss. The settling time is measured from the start of a 1 us supply ramp until vcm stays within 10 mV of its final value.
+Both cells were netlisted with `make netlists` and simulated with benches/blocks/bias_vcm.sp, run as `scripts/run_block_bench.sh benches/blocks/bias_vcm.sp CORNER` for each corner below. The bench drives `ibias` from 20 uA in parallel with 10 Mohm. It loads each `ibn` pin with the PMOS bias diode of the amplifier (5/0.5 um) from vdd and each `ibp` pin with its NMOS bias diode (10/0.5 um) to vss. The settling time is measured from the start of a 1 us supply ramp until vcm stays within 10 mV of its final value.
 
-The operating point and start-up results are listed below.
+The corners and crossings are defined as follows.
 
-| Corner    | ibias (uA) | ibn1, ibn2 (uA) | ibp1, ibp2 (uA) | vcm - vdd/2 (mV) | Settling (us) |
-|-----------|-----------:|----------------:|----------------:|-----------------:|--------------:|
-| tt        | 20.06      | 20.13           | 20.16           | -2.0             | 0.99          |
-| slow_cold | 20.04      | 20.06           | 20.03           | -8.4             | 0.98          |
-| slow_hot  | 20.05      | 20.09           | 20.06           | +3.0             | 0.98          |
-| fast_cold | 20.08      | 20.18           | 20.26           | -4.5             | 0.99          |
-| crossing  | 20.06      | 20.22           | 20.28           | +8.6             | 0.98          |
+| Corner                  | MOS    | Passives | vdd (V) | Temperature (C) |
+|-------------------------|--------|----------|--------:|----------------:|
+| tt                      | mos_tt | typ      | 1.20    | 27              |
+| slow_cold               | mos_ss | wcs      | 1.08    | -40             |
+| slow_hot                | mos_ss | wcs      | 1.08    | 125             |
+| fast_cold               | mos_ff | bcs      | 1.32    | -40             |
+| fast_hot_low            | mos_ff | bcs      | 1.08    | 125             |
+| slow_hot_fast_passives  | mos_ss | bcs      | 1.08    | 125             |
+| fast_cold_slow_passives | mos_ff | wcs      | 1.32    | -40             |
+| slow_cold_high          | mos_ss | wcs      | 1.32    | -40             |
+| slow_cold_fast_passives | mos_ss | bcs      | 1.08    | -40             |
 
-The copies are within 1.1 % of the reference current at every corner. vcm is within 8.7 mV of vdd/2, against a limit of 20 mV. It follows vdd/2 during the ramp, so it has settled when the ramp ends.
+The operating point and start-up results are listed below. The copy error is the largest deviation of the four outputs from 20 uA.
 
-## 3 Headroom at slow_cold
+| Corner                  | ibias (uA) | ibn1, ibn2 (uA) | ibp1, ibp2 (uA) | Copy error (%) | vcm - vdd/2 (mV) | Settling (us) |
+|-------------------------|-----------:|----------------:|----------------:|---------------:|-----------------:|--------------:|
+| tt                      | 20.07      | 19.97           | 19.97           | 0.17           | -2.0             | 0.99          |
+| slow_cold               | 20.05      | 19.88           | 19.88           | 0.61           | -8.4             | 0.98          |
+| slow_hot                | 20.06      | 19.96           | 19.97           | 0.20           | +3.0             | 0.98          |
+| fast_cold               | 20.09      | 20.02           | 20.04           | 0.18           | -4.5             | 0.99          |
+| fast_hot_low            | 20.07      | 20.24           | 20.25           | 1.26           | +8.6             | 0.98          |
+| slow_hot_fast_passives  | 20.06      | 19.91           | 19.92           | 0.44           | +4.2             | 0.98          |
+| fast_cold_slow_passives | 20.08      | 20.03           | 20.04           | 0.21           | -5.9             | 0.99          |
+| slow_cold_high          | 20.08      | 19.98           | 19.98           | 0.12           | -8.9             | 0.99          |
+| slow_cold_fast_passives | 20.05      | 19.87           | 19.88           | 0.64           | -7.7             | 0.98          |
 
-The saturation margin is VDS minus the model VDSAT of the device that sets each output impedance. It is listed below at slow_cold, with fast_cold for comparison.
+The copies are within 1.3 % of 20 uA at every corner. vcm is within 9 mV of vdd/2, against a limit of 20 mV. It follows vdd/2 during the ramp, so it has settled when the ramp ends. With the output pin forced instead of loaded, a sink moves by 0.30 % to 0.37 % for 0.2 V on its pin (tt, slow_cold, slow_hot, and slow_hot_fast_passives) and a source by less than 0.03 % for 0.15 V.
 
-| Device                     | Drain at slow_cold (V) | Margin slow_cold (mV) | Margin fast_cold (mV) |
-|----------------------------|-----------------------:|----------------------:|----------------------:|
-| bias_mirror M4, ibn1       | 0.507                  | 170                   | 512                   |
-| bias_mirror M12, ibp1      | 0.545                  | 288                   | 635                   |
-| bias_mirror M8, turnaround | 0.415                  | 80                    | 439                   |
-| vcm_buffer M4, sink        | 0.532                  | 401                   | 479                   |
+## 3 Saturation margins
 
-The mirror transistors (M1, M3, M5, M7, M9, M11, M13) run with VDS close to VDSAT and, at the hot corners, slightly below it. Their accuracy does not depend on it, because every copy has the same drain voltage as its reference.
+The saturation margin is VDS minus the model VDSAT (`vdss` of the PSP instance), and the bench prints it as `margin_<device>_mv`. The current sources are listed below in mV. M5, M6, M13 and M14 have the same margins as M3, M4, M11 and M12.
+
+| Corner                  | M3, M5 | M4, M6 | M7 | M8  | M11, M13 | M12, M14 |
+|-------------------------|-------:|-------:|---:|----:|---------:|---------:|
+| tt                      | 73     | 256    | 74 | 271 | 120      | 432      |
+| slow_cold               | 84     | 126    | 84 | 142 | 151      | 253      |
+| slow_hot                | 64     | 38     | 64 | 50  | 88       | 276      |
+| fast_cold               | 75     | 471    | 76 | 489 | 145      | 591      |
+| fast_hot_low            | 51     | 154    | 52 | 166 | 53       | 407      |
+| slow_hot_fast_passives  | 39     | 63     | 40 | 73  | 35       | 329      |
+| fast_cold_slow_passives | 101    | 446    | 101 | 465 | 201      | 535      |
+| slow_cold_high          | 91     | 359    | 92 | 376 | 187      | 458      |
+| slow_cold_fast_passives | 59     | 150    | 60 | 166 | 103      | 301      |
+
+Every current source is saturated with at least 34 mV of margin. The smallest margins are those of the mirror transistors at slow_hot_fast_passives, where the low R1 and R2 meet the large VDSAT of hot devices, and of the sink cascodes at slow_hot, where the amplifier diode leaves 0.48 V on the `ibn` pins.
+
+The reference-branch devices, the cascode-bias sink M15 and the vcm_buffer sink M4 are listed below in mV.
+
+| Corner                  | M1  | M2   | M9  | M10 | M15 | vcm_buffer M4 |
+|-------------------------|----:|-----:|----:|----:|----:|--------------:|
+| tt                      | 85  | -24  | 118 | 106 | 234 | 406           |
+| slow_cold               | 101 | 75   | 150 | 182 | 71  | 401           |
+| slow_hot                | 77  | -95  | 86  | 79  | 55  | 317           |
+| fast_cold               | 81  | 17   | 142 | 96  | 418 | 479           |
+| fast_hot_low            | 31  | -132 | 50  | 19  | 202 | 293           |
+| slow_hot_fast_passives  | 58  | -74  | 34  | 132 | 117 | 311           |
+| fast_cold_slow_passives | 106 | -8   | 197 | 40  | 354 | 486           |
+| slow_cold_high          | 101 | 75   | 185 | 148 | 271 | 498           |
+| slow_cold_fast_passives | 77  | 100  | 103 | 231 | 126 | 397           |
+
+The NMOS reference cascode M2 is the only device below VDSAT. In this reference branch the drain of M2 is the mirror gate, so VDS(M1) + VDS(M2) = VGS(M1), and both can be saturated only while VGS(M1) exceeds the sum of the two VDSAT. At fast_hot_low VGS(M1) is 0.28 V against VDSAT of 0.23 V for M1 and 0.16 V for M2. A narrower or longer mirror raises VGS but raises its VDSAT almost as much, and the sinks need the low VDSAT, so R1 is set for the sinks instead. M2 is drawn twice as wide as the copy cascodes, which brought the worst copy error in the design sweeps from 1.8 % to 1.0 % (at fast_hot_low) because it needs less VGS in the linear region.
 
 ## 4 Current drawn
 
-The current drawn at tt is listed below. The bias_mirror figure includes the 20 uA reference and the 40 uA that the sinks draw through the amplifier loads.
+The current drawn at tt is listed below. The bias_mirror figure includes the 20 uA reference, the 40 uA that the sinks draw through the amplifier loads and the 21 uA of the PMOS cascode bias.
 
 | Cell        | Current at tt (uA) | Budget (uA) |
 |-------------|-------------------:|------------:|
-| bias_mirror | 120.8              | 150         |
+| bias_mirror | 141.1              | 150         |
 | vcm_buffer  | 125.2              | 200         |
+| Both        | 266.4              | 350         |
 
-The vcm_buffer current follows the string current, which depends on vdd - 2 VGS. It falls to 66 uA at slow_cold and rises to 185 uA at fast_cold. The bias_mirror current stays within 120 uA to 121 uA.
+The vcm_buffer current follows the string current, which depends on vdd - 2 VGS. It falls to 66 uA at slow_cold and rises to 185 uA at fast_cold. The bias_mirror current stays within 139 uA to 143 uA.
+
+The filter-level rows were run once on this cell. `signoff sim signoff/addaf.toml power --corner tt` gave vcm_error 1.1 mV (met) and 16.9 mW (met), and `signoff sim signoff/addaf.toml startup --corner slow_cold` gave 2.0 us start-up (met) and -25.3 mV common-mode error (met).
 
 ## 5 Limitations
 
-The turnaround cascode (bias_mirror M8) is 13 mV below VDSAT at slow_hot, and the reference cascode M2 is 23 mV below VDSAT at slow_hot and 78 mV below at the crossing. The copies remain within 1.1 %, but the output impedance of the turnaround is reduced at those corners.
+The NMOS reference cascode M2 runs below VDSAT at tt and at every hot corner, for the reason given in section 3. The copies remain within 1.3 %.
 
-The following checks were not run: mismatch (Monte Carlo) on the copies and on vcm, the vcm disturbance when the CMFB pairs switch on a range change, noise on vcm and on the bias outputs, and supply ramps slower than 1 us.
+The following checks were not run: mismatch (Monte Carlo) on the copies and on vcm, the vcm disturbance when the CMFB pairs switch on a range change, noise on vcm and on the bias outputs, supply ramps slower than 1 us, and the filter-level benches at corners other than the two named in section 4.
 
 ## Source of figures
 
-Every figure in this note comes from the schematic netlists, with no layout. They were made by benches/blocks/bias_vcm.sp run with the corner lines of scripts/run_block_bench.sh at the four corners and at ff, 1.08 V, 125 C. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.
+Every figure in this note comes from the schematic netlists, with no layout. The tables of sections 2 and 3 were made by benches/blocks/bias_vcm.sp run with scripts/run_block_bench.sh at the nine corners listed in section 2. The output-resistance figures came from a design-time deck of bias_mirror alone with the output pins forced, not kept in the repository. The filter-level figures of section 4 came from the power bench at tt and the startup bench at slow_cold. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.
