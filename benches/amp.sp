@@ -25,7 +25,8 @@ ribp  vdd   ibp   10meg
 xbq2 vdd 0 vcm vcm outp outn vcm ibn ibp
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0
-+ mfb_biquad r1l=7.51u c1w=19.39u c1l=19.39u c1sw=12u c2w=5.27u c2l=5.27u c2sw=6u
++ mfb_biquad r1l=7.51u c1w=19.535u c1l=19.535u c1wb=21.16u c1lb=21.16u c1sw=12u
++ c2w=5.255u c2l=5.255u c2wb=5.185u c2lb=5.185u c2sw=6u
 cloadp outp 0 2p
 cloadn outn 0 2p
 

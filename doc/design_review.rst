@@ -38,8 +38,8 @@ not yet built says so.
      - High
      - cmfb_out and cmfb_in are separate pins of mnmc_amp, joined in
        mfb_biquad through the common-mode probe.
-     - Row stability_cm (stability.cm_pm_deg) at every corner. On the
-       extracted amplifier: not yet built (layout step).
+     - Row stability_cm (stability.cm_pm_deg) at every corner, on the
+       extracted amplifier.
    * - 3
      - Off C2 units tied to vcm hang up to 4.8 pF on an amplifier output and
        couple 11.6 pF of output common mode onto vcm.
@@ -104,15 +104,16 @@ not yet built says so.
      - Figure corrected. The low-Q section still comes first.
      - Nothing further needed.
 
-2. Second review cases
-----------------------
+2. Review of the first cut
+--------------------------
 
-Two further cases were raised against the plan. The following table gives
-each with its outcome.
+The first cut and the plan of the later steps were reviewed again. The
+following table gives each finding with its fix and coverage. Findings 14
+to 17 concern the model and the calibration logic, which are not built yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 8 28 26
+   :widths: 4 30 8 30 28
 
    * - No.
      - Failing case
@@ -120,7 +121,83 @@ each with its outcome.
      - Fix
      - Covered by
    * - 11
-     - At power-up with the outputs at 0 V the input pairs are off, and if
+     - The 10 MHz range was over-damped at every corner (0.98 dB largest
+       deviation at tt up to 1.5 times the cutoff), because bank B copied
+       bank A and took the predistortion meant for the 20 MHz range.
+     - High
+     - Bank B has its own unit sizes, and bank A's predistortion is
+       centred between slow_hot and fast_cold.
+     - Own rows shape_10m and shape_20m (ac.shape10_db, ac.shape20_db, at
+       most 0.5 dB) at every corner, on the extracted amplifier.
+   * - 12
+     - The gm1 and gmf tails sat below VDSAT at slow_cold, and two
+       bias_mirror cascodes at slow_hot.
+     - Medium
+     - Tails at 2 uA/um instead of 10 uA/um from a diode of their own,
+       bias_mirror re-biased with a separate PMOS cascode bias branch.
+     - VDS against VDSAT of every current source at every corner and
+       crossing in doc/notes/amp_operating_points.md and
+       doc/notes/bias_and_vcm.md. The reference cascode of bias_mirror,
+       which is not a current source, stays linear at the hot corners and
+       is listed in signoff/pending.
+   * - 13
+     - The shunt banks' off plates rested on leakage when cold, and the
+       slow_cold operating point needed the simulator option rshunt.
+     - Medium
+     - An always-on resistive pull-down on every off plate, and rshunt
+       removed.
+     - Every row at slow_cold without rshunt, the function bench's range
+       change.
+   * - 14
+     - The planned calibration search rounds down and adds a 2 % offset, so
+       it picks one code too high.
+     - High
+     - Replica fixed part of 16.5 units, N for the nominal RC, no offset.
+     - Not built yet (calibration logic step).
+   * - 15
+     - Driving the replica from trim makes every trial measure the held
+       code, and driving the filter from the trials steps its cutoff.
+     - Medium
+     - A trial port for the replica bank, trim loaded from the result.
+     - Not built yet (calibration logic step).
+   * - 16
+     - A search ends a fixed time after its request, so a request in a short
+       gap loads a new code inside the next chirp.
+     - Medium
+     - trim loads only on cal_apply, and the datasheet states the search
+       time.
+     - Not built yet (calibration logic step).
+   * - 17
+     - A white noise density at the model output spreads over the whole
+       band of its time step and reads four times the transistors' total.
+     - Medium
+     - The density is injected at each biquad's input, with a small flat
+       floor.
+     - Not built yet (model step).
+   * - 18
+     - A shape bound of 0.2 dB at every corner cannot be held by a fixed
+       capacitor ratio while the gain-bandwidth moves over 0.53 to
+       1.14 GHz.
+     - Medium
+     - 0.5 dB up to 1.5 times the cutoff at every corner, 0.2 dB the aim
+       at tt.
+     - Own rows shape_10m and shape_20m.
+
+3. Earlier cases
+----------------
+
+Two cases raised against the plan before the first cut are kept below with
+their outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At power-up with the outputs at 0 V the input pairs are off, and if
        the fixed stage-2 load current exceeds the gm2 tail current the
        outputs can stay latched at 0 V while the start-up row, which only
        times settling to the final value, still passes.
@@ -130,13 +207,11 @@ each with its outcome.
        biquad's final output common mode against vdd/2.
      - Row startup_common_mode (startup.ocm_err_mv within 50 mV) at every
        corner, and the start-up rule in doc/notes/amp_operating_points.md.
-   * - 12
-     - A trim code set once at -40 C leaves a wcs part about 7 % low in the
+   * - A trim code set once at -40 C leaves a wcs part about 7 % low in the
        20 MHz range at 125 C, while every cutoff row passes because each
        corner picks its own code by sweep.
      - Medium
      - Not yet built. The calibration logic must offer a recalibration
-       request between chirps and offset its search threshold for the
-       finite-GBW loss, and the cutoffs must be checked at each corner with
-       the code that the logic picks.
+       request between chirps, and the cutoffs must be checked at each
+       corner with the code that the logic picks.
      - Listed in signoff/pending (calibration_recalibration).

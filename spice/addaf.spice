@@ -10,14 +10,21 @@
 * ----------------------------------------------------------------------------
 * Low-Q section first, so the high-Q peak never limits the swing inside.
 * Its R1 is 50 ohm short for the 50 ohm per side of the source.
+* Bank A units are predistorted for the Q rise of the 20 MHz range, centred
+* between slow_hot and fast_cold. Bank B units make up the 10 MHz totals,
+* whose rise is about half (doc/notes/shape_retune.md).
 xbq1 vdd vss inp inn midp midn vcm ibn1 ibp1
 + on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ mfb_biquad r1l=7.32u c1w=12.64u c1l=12.64u c1sw=5u  c2w=8.08u c2l=8.08u c2sw=12u
++ mfb_biquad r1l=7.32u
++ c1w=12.67u c1l=12.67u c1wb=13.3u  c1lb=13.3u  c1sw=5u
++ c2w=8.1u   c2l=8.1u   c2wb=8.26u  c2lb=8.26u  c2sw=12u
 xbq2 vdd vss midp midn outp outn vcm ibn2 ibp2
 + on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ mfb_biquad r1l=7.51u c1w=19.39u c1l=19.39u c1sw=12u c2w=5.27u c2l=5.27u c2sw=6u
++ mfb_biquad r1l=7.51u
++ c1w=19.535u c1l=19.535u c1wb=21.16u c1lb=21.16u c1sw=12u
++ c2w=5.255u  c2l=5.255u  c2wb=5.185u c2lb=5.185u c2sw=6u
 
 * ----------------------------------------------------------------------------
 * Bias, common mode, switch drive

@@ -8,7 +8,8 @@
 .subckt mfb_biquad vdd vss inp inn outp outn vcm ibn ibp
 + on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ r1l=7.51u c1w=10u c1l=10u c1sw=1u c2w=10u c2l=10u c2sw=1u
++ r1l=7.51u c1w=10u c1l=10u c1wb=10u c1lb=10u c1sw=1u
++ c2w=10u c2l=10u c2wb=10u c2lb=10u c2sw=1u
 
 * ----------------------------------------------------------------------------
 * Resistors, 2 kohm units (rppd, w 1 um)
@@ -24,19 +25,19 @@ xr3n xn   vgp  vss rppd w=1u l=7.51u b=0 m=1
 * Shunt banks C1, node X to vss
 * ----------------------------------------------------------------------------
 xc1p xp vss vdd on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
-+ cap_bank_shunt cw=c1w cl=c1l sw=c1sw
++ cap_bank_shunt cw=c1w cl=c1l cwb=c1wb clb=c1lb sw=c1sw
 xc1n xn vss vdd on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
-+ cap_bank_shunt cw=c1w cl=c1l sw=c1sw
++ cap_bank_shunt cw=c1w cl=c1l cwb=c1wb clb=c1lb sw=c1sw
 
 * ----------------------------------------------------------------------------
 * Feedback banks C2, virtual ground to output
 * ----------------------------------------------------------------------------
 xc2p vgn outn vdd vss on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ cap_bank_feedback cw=c2w cl=c2l sw=c2sw
++ cap_bank_feedback cw=c2w cl=c2l cwb=c2wb clb=c2lb sw=c2sw
 xc2n vgp outp vdd vss on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ cap_bank_feedback cw=c2w cl=c2l sw=c2sw
++ cap_bank_feedback cw=c2w cl=c2l cwb=c2wb clb=c2lb sw=c2sw
 
 * ----------------------------------------------------------------------------
 * Amplifier

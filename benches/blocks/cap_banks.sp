@@ -17,11 +17,9 @@ Addaf biquad 2 capacitor banks driven by range_trim_driver
 .include build/netlist/cap_bank_feedback.spice
 .include build/netlist/range_trim_driver.spice
 
-.options method=gear reltol=1e-4
-
-* Off plates sit on teraohm leakage when cold, which leaves the operating
-* point ill defined. A 1e12 ohm shunt on every node pins them at no cost.
-.options rshunt=1e12
+* At ss, -40 C a failed first Newton pass on the driver leaves every
+* stepping method failing after it, so the operating point skips that pass.
+.options method=gear reltol=1e-4 noopiter
 
 * ----------------------------------------------------------------------------
 * Supply and pins
@@ -48,13 +46,13 @@ xdriver vdd vss range_sel trim0 trim1 trim2 trim3
 * ----------------------------------------------------------------------------
 vtop top 0 dc {vcm} ac 1
 xshunt top vss vdd on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
-+ cap_bank_shunt cw=20.76u cl=20.76u sw=12u
++ cap_bank_shunt cw=19.535u cl=19.535u cwb=21.16u clb=21.16u sw=12u
 
 vvg  vg  0 dc {vcm} ac 1
 vout out 0 dc {vcm}
 xfeedback vg out vdd vss on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ cap_bank_feedback cw=5.27u cl=5.27u sw=6u
++ cap_bank_feedback cw=5.255u cl=5.255u cwb=5.185u clb=5.185u sw=6u
 
 * ----------------------------------------------------------------------------
 * Rest of the driver load
@@ -62,20 +60,20 @@ xfeedback vg out vdd vss on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 * Other side of biquad 2 and both sides of biquad 1, plates held at vcm
 vload quiet 0 {vcm}
 xshunt2n quiet vss vdd on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
-+ cap_bank_shunt cw=20.76u cl=20.76u sw=12u
++ cap_bank_shunt cw=19.535u cl=19.535u cwb=21.16u clb=21.16u sw=12u
 xshunt1p quiet vss vdd on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
-+ cap_bank_shunt cw=13.34u cl=13.34u sw=5u
++ cap_bank_shunt cw=12.67u cl=12.67u cwb=13.3u clb=13.3u sw=5u
 xshunt1n quiet vss vdd on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
-+ cap_bank_shunt cw=13.34u cl=13.34u sw=5u
++ cap_bank_shunt cw=12.67u cl=12.67u cwb=13.3u clb=13.3u sw=5u
 xfeedback2n quiet quiet vdd vss on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ cap_bank_feedback cw=5.27u cl=5.27u sw=6u
++ cap_bank_feedback cw=5.255u cl=5.255u cwb=5.185u clb=5.185u sw=6u
 xfeedback1p quiet quiet vdd vss on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ cap_bank_feedback cw=8.2u cl=8.2u sw=12u
++ cap_bank_feedback cw=8.1u cl=8.1u cwb=8.26u clb=8.26u sw=12u
 xfeedback1n quiet quiet vdd vss on_a0 on_a1 on_a2 on_a3 on_bb on_b0 on_b1 on_b2 on_b3
 + off_a0 off_a1 off_a2 off_a3 off_bb off_b0 off_b1 off_b2 off_b3
-+ cap_bank_feedback cw=8.2u cl=8.2u sw=12u
++ cap_bank_feedback cw=8.1u cl=8.1u cwb=8.26u clb=8.26u sw=12u
 
 .control
 set num_threads=1

@@ -16,6 +16,18 @@ def plural(count):
     return "s" if count > 1 else ""
 
 
+def unit(group):
+    """Unit size parameters, bank A (cw, cl) or bank B (cwb, clb)."""
+    return ("'cwb'", "'clb'") if group.startswith("b") else ("'cw'", "'cl'")
+
+
+def rhigh(sheet, name, x, y, pins, w, l, note, body="vss"):
+    sheet.lines.append(
+        f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 "
+        f"{{name={name} w={w} l={l} model=rhigh body={body} spiceprefix=X b=0 m=1}}")
+    sheet.two_pin(x, y, pins, note)
+
+
 # ----------------------------------------------------------------------------
 # cap_bank_shunt
 # ----------------------------------------------------------------------------
@@ -33,16 +45,19 @@ def cap_bank_shunt():
         y = 100 + 400 * (index // 5)
         plate = f"plate_{group}"
         sheet.text(f"Group {group}, {units} unit{plural(units)}", x - 60, y - 60)
-        sheet.cmim(f"C{group.upper()}", x + 40, y, ("top", plate), "'cw'", "'cl'",
+        sheet.cmim(f"C{group.upper()}", x + 40, y, ("top", plate), *unit(group),
                    f"{units} x Cu" + (", bank B base" if group == "bb" else ""), m=units)
         sheet.mos("nmos", f"MS{group.upper()}", x + 20, y + 120, (plate, f"on_{group}", "vss", "vss"),
                   f"'{units}*sw'", 0.13, 2 * units,
                   "sw per unit keeps Ron*Cu under 0.05 ns at slow_cold",
                   junction_expr("sw", units, split=2))
-        sheet.mos("nmos", f"MP{group.upper()}", x + 20, y + 250, (plate, plate, "vss", "vss"),
-                  0.3, 1, 1, "diode leaker, few fF and over 1 Mohm\nso the off group stays open")
+        rhigh(sheet, f"RP{group.upper()}", x + 40, y + 250, (plate, "vss"), "0.5u", "338.1u",
+              "1.1 Mohm typ, 0.96 to 1.59 Mohm at the corners.\n"
+              "Open beside Cu at the cutoff, settles a plate\n"
+              "in tens of us. Minimum width for the least\n"
+              "plate capacitance (16 fF, a sixth of rppd)")
 
-    sheet.write({"cw": "20.76u", "cl": "20.76u", "sw": "12u"})
+    sheet.write({"cw": "20.76u", "cl": "20.76u", "cwb": "20.76u", "clb": "20.76u", "sw": "12u"})
 
 
 # ----------------------------------------------------------------------------
@@ -64,7 +79,7 @@ def cap_bank_feedback():
         y = 100 + 520 * (index // 5)
         plate = f"plate_{group}"
         sheet.text(f"Group {group}, {units} unit{plural(units)}", x - 60, y - 60)
-        sheet.cmim(f"C{group.upper()}", x + 40, y, (plate, "out"), "'cw'", "'cl'",
+        sheet.cmim(f"C{group.upper()}", x + 40, y, (plate, "out"), *unit(group),
                    f"{units} x Cu, bottom plate c1 on out", m=units)
         sheet.mos("nmos", f"MN{group.upper()}", x + 20, y + 120, ("vg", f"on_{group}", plate, "vss"),
                   f"'{units}*sw'", 0.4, units,
@@ -77,7 +92,7 @@ def cap_bank_feedback():
         sheet.mos("nmos", f"MK{group.upper()}", x + 20, y + 380, (plate, f"off_{group}", "out", "vss"),
                   width, 0.4, units, "shorts the off unit, tens of kohm is enough")
 
-    sheet.write({"cw": "5.27u", "cl": "5.27u", "sw": "6u"})
+    sheet.write({"cw": "5.27u", "cl": "5.27u", "cwb": "5.27u", "clb": "5.27u", "sw": "6u"})
 
 
 # ----------------------------------------------------------------------------

@@ -14,6 +14,8 @@ Every branch was made a low-voltage cascode with a self-biased cascode gate. The
 
 The first cascoded version left the turnaround cascode 77 mV below VDSAT at slow_hot, because the PMOS input branch (mirror VSG plus the R2 drop) took too much of the 1.08 V supply. The PMOS devices were widened from 20 um to 40 um and R2 was shortened from 28 um to 18 um, which reduced the shortfall to 13 mV. The NMOS mirror length was raised from 2 um to 4 um, which raises the mirror VGS and widens the range of R1 drop over which both devices of the reference branch stay near saturation. At the crossing this brought the copies from 3 % high to under 1 %.
 
+Those sizes still left the turnaround and reference cascodes below VDSAT at slow_hot. The cell was re-biased later with a separate PMOS cascode bias branch and shorter mirrors, described in bias_mirror_headroom.md, and bias_and_vcm.md gives the present sizes.
+
 ## Source of figures
 
-Every figure in this note comes from the schematic netlists, with no layout. They were made by design-time decks of the mirror alone, not kept in the repository, and benches/blocks/bias_vcm.sp for the final copies. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.
+Every figure in this note comes from the schematic netlists, with no layout. They were made by design-time decks of the mirror alone, not kept in the repository, and benches/blocks/bias_vcm.sp for the copies of that version. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

@@ -2,15 +2,15 @@
 
 ## 1. Design
 
-Each MFB biquad side contains one shunt bank (C1, node X to vss) and one feedback bank (C2, virtual ground vg to amplifier output). Both are built from a unit Cu = C/24 of cap_cmim. Bank A holds 17 fixed units and binary groups of 1, 2, 4 and 8 units, so code 7 gives 24 units. Bank B is a copy of bank A whose 17-unit group (bb) follows range_sel and whose binary groups follow range_sel AND trim[i]. Bank B doubles C in the 10 MHz range.
+Each MFB biquad side contains one shunt bank (C1, node X to vss) and one feedback bank (C2, virtual ground vg to amplifier output). Both are built from a unit Cu = C/24 of cap_cmim. Bank A holds 17 fixed units and binary groups of 1, 2, 4 and 8 units, so code 7 gives 24 units. Bank B has the same groups, with a unit of its own (parameters cwb and clb), and its 17-unit group (bb) follows range_sel while its binary groups follow range_sel AND trim[i]. Bank B roughly doubles C in the 10 MHz range.
 
-In cap_bank_shunt every switched group is an NMOS of minimum length from its plate to vss, with the drain (inner diffusion) on the plate. An off plate is held by a diode-connected NMOS (0.3/1 um) and by the leakage of its own switch, both to vss. In cap_bank_feedback the bottom plate (c1) of every unit is on out. A switched unit ends on a free plate that is connected to vg by an NMOS of L = 0.4 um (gate on_x, drain on vg), helped by a small PMOS (gate off_x, body vdd). A small NMOS (gate off_x) shorts the plate of an off unit to out. The vdd port of cap_bank_shunt is kept for the port order but is not connected (see banks_pulldown.md).
+In cap_bank_shunt every switched group is an NMOS of minimum length from its plate to vss, with the drain (inner diffusion) on the plate. An off plate is held at 0 V by an always-on rhigh pull-down of 1.1 Mohm (banks_pulldown.md). In cap_bank_feedback the bottom plate (c1) of every unit is on out. A switched unit ends on a free plate that is connected to vg by an NMOS of L = 0.4 um (gate on_x, drain on vg), helped by a small PMOS (gate off_x, body vdd). A small NMOS (gate off_x) shorts the plate of an off unit to out. The vdd port of cap_bank_shunt is kept for the port order but is not connected.
 
 range_trim_driver decodes on_a[i] = trim[i], on_bb = range_sel and on_b[i] = range_sel AND trim[i]. Every group has a cross-coupled NOR pair, so off_x rises only after on_x has fallen and on_x rises only after off_x has fallen. The feedback into each NOR is taken from the buffered output, so the gap includes the full load edge. The driver is static CMOS with no static current.
 
 ## 2. Instantiation
 
-The figures in this note were taken with the first-cut units below, which gave the nominal capacitors of the plan. The units now instantiated in spice/addaf.spice differ by up to 7 % after the Q predistortion and re-centring of the trim, described in filter_q_enhancement.md. Unit sizes are the smallest squares on a 10 nm grid that give C/24 with the kit's 1.5 fF/um2 and 40 aF/um.
+The figures in this note were taken with the first-cut units below, which gave the nominal capacitors of the plan, and with bank B equal to bank A. The units now instantiated in spice/addaf.spice differ from them by up to 7 % in bank A and 4 % in bank B after the Q predistortion, the re-centring of the trim and the retune of the 10 MHz range, described in filter_q_enhancement.md and shape_retune.md. Unit sizes are the smallest squares on a 10 nm grid that give C/24 with the kit's 1.5 fF/um2 and 40 aF/um.
 
 | biquad | cell | cw, cl (um) | Cu typ (pF) | sw (um) |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ With mos_ff at 125 C and 1.08 V, the subthreshold leakage of the off shunt switc
 | fast_cold | 22 Mohm | 18 Mohm | 10.31 pF | 10.31 pF |
 | ff, 125 C, 1.08 V | 24.5 kohm | 23.3 kohm | 12.89 pF | 11.43 pF |
 
-In the fast hot crossing the off groups are partly reconnected at 1 MHz (1.5 pF extra), where C1 has no effect on the response because X is close to AC ground. At the cutoff the off groups are open again and leave a 23 kohm shunt at X, about 3 % of the admittance of the three 2 kohm resistors. Its effect on the passband gain near the cutoff should be checked at the biquad level in that crossing.
+These figures were taken with the diode pull-down. With the rhigh pull-down every off group adds about 1/R at X, which sets the shunt resistance at every corner (banks_pulldown.md). In the fast hot crossing the off groups are partly reconnected at 1 MHz (1.5 pF extra), where C1 has no effect on the response because X is close to AC ground. At the cutoff the off groups are open again and leave a 23 kohm shunt at X, about 3 % of the admittance of the three 2 kohm resistors. Its effect on the passband gain near the cutoff should be checked at the biquad level in that crossing.
 
 ## 6. Capacitance per code
 

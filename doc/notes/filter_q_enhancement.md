@@ -17,14 +17,16 @@ Both sections run with a finite loop gain near the cutoff. The amplifier's unity
 
 The capacitor ratios are predistorted, at constant C1 C2, by half of the Q error seen at tt in each section: the Q target of biquad 1 is scaled by 0.962 and that of biquad 2 by 0.935. Half of the correction was chosen because the full correction left a droop of 0.8 dB at 0.7 of the cutoff at tt, and fast_cold, where the gain-bandwidth is highest, would droop further.
 
-The lower Q also lowers the -3 dB frequency of the whole filter, to 18.7 MHz at code 7 at tt, which moved the trim search to code 5 there and left only one code of margin at slow_hot. Every unit was therefore scaled by 0.934 to put code 7 back on 20 MHz at tt. The C2 switch widths follow the C2 units so that Ron C is unchanged. The following table gives the units in spice/addaf.spice.
+The lower Q also lowers the -3 dB frequency of the whole filter, to 18.7 MHz at code 7 at tt, which moved the trim search to code 5 there and left only one code of margin at slow_hot. Every unit was therefore scaled by 0.934 to put code 7 back on 20 MHz at tt. The C2 switch widths follow the C2 units so that Ron C is unchanged. The following table gives the units after this step.
 
-| Bank | Unit side first cut (um) | Unit side now (um) | Switch width now (um) |
+| Bank | Unit side first cut (um) | Unit side after this step (um) | Switch width (um) |
 |---|---|---|---|
 | Biquad 1 C1 | 13.34 | 12.64 | 5 |
 | Biquad 1 C2 | 8.20 | 8.08 | 12 |
 | Biquad 2 C1 | 20.76 | 19.39 | 12 |
 | Biquad 2 C2 | 5.27 | 5.27 | 6 |
+
+Bank B copied these units, so the 10 MHz range took the same correction with about half the Q rise and came out over-damped. Bank B now has units of its own and bank A's correction is centred between slow_hot and fast_cold, as described in shape_retune.md, which lists the units now in spice/addaf.spice.
 
 ## 4. Result
 
