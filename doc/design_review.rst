@@ -87,8 +87,8 @@ not yet built says so.
        stepped the internal common mode by about 0.2 V, and off-switch
        leakage skewed the 20 MHz cutoff at the fast hot crossing.
      - Low
-     - A weak always-on pull-down on each off C1 plate, minimum-length C1
-       switches, a code picked per range.
+     - An always-on rhigh pull-down of about 1 Mohm on each off C1 plate,
+       minimum-length C1 switches, a code picked per range.
      - Rows function and range_change_settling, and the fast hot leakage
        run recorded in doc/notes/cap_bank_switches.md.
    * - 9
@@ -144,8 +144,10 @@ to 17 concern the model and the calibration logic, which are not built yet.
      - The shunt banks' off plates rested on leakage when cold, and the
        slow_cold operating point needed the simulator option rshunt.
      - Medium
-     - An always-on resistive pull-down on every off plate, and rshunt
-       removed.
+     - An always-on rhigh pull-down of about 1 Mohm on every off plate,
+       and rshunt removed. The solver option noopiter remains for a first
+       Newton pass that fails on range_trim_driver at ss, -40 C (listed in
+       signoff/pending).
      - Every row at slow_cold without rshunt, the function bench's range
        change.
    * - 14

@@ -29,7 +29,7 @@ def main():
     axis.set_ylim(-100, 5)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Differential gain (dB)")
-    axis.set_title("Addaf response after trim, schematic, tt 1.2 V 27 C", fontsize=9)
+    axis.set_title("Addaf response after trim, extracted amplifier, tt 1.2 V 27 C", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -56,38 +56,49 @@ amp_bias_filter takes ibp, ibo and ibn and returns nb, no and pb through rppd an
 
 ## 3. Results
 
-The following table gives every row of the specification at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold. Each figure comes from the schematic netlists of the cells, with estimated wire loads and no layout. The tt figures were made by `signoff sim signoff/addaf.toml BENCH --corner tt`, and the worst figures by the CI run of `signoff run signoff/addaf.toml` on commit d833b43 (2026-12-24, SIGNOFF OPEN, every transistor row met at every corner). Noise is an estimate from .noise.
+The following table gives every row of the specification at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold, with the source of each pair of figures. In the extracted columns both amplifiers are the netlist extracted from the drawn layout (capacitance only) and every other cell is its schematic. These figures come from the CI run of `signoff run signoff/addaf.toml` on commit b1209ac (SIGNOFF OPEN, every transistor row met at every corner), which the sign-off labels "met on the schematic" because the other cells have no layout. The schematic columns come from `signoff sim signoff/addaf.toml BENCH --corner CORNER --schematic` for every bench and corner on the same commit. Noise is an estimate from .noise.
 
-| Row | Limit | tt | Worst (corner) | Bench |
-|---|---|---|---|---|
-| cutoff_20m, after trim | within ±5 % | -0.10 % | +2.11 % (slow_hot) | ac |
-| cutoff_10m, after trim | within ±5 % | -0.09 % | +2.32 % (slow_hot) | ac |
-| untrimmed cutoff at code 7, 20 MHz / 10 MHz range | reported | 19.98 / 9.99 MHz | see below | ac |
-| gain_20m / gain_10m | 0 dB ±0.5 dB | -0.042 / -0.042 dB | -0.057 dB (fast_cold) | ac |
-| peaking_20m / peaking_10m | at most 0.5 dB | 0 / 0 dB | 0.071 dB (slow_hot) | ac |
-| attenuation_20m / attenuation_10m at ten times the cutoff | at least 60 dB | 79.1 / 78.2 dB | 78.1 dB (fast_cold) | ac |
-| thd, 0.6 Vppd, 2 MHz, 10 MHz range, 1.08 V | at most -46 dB | -89.0 dB | -82.5 dB (slow_hot) | thd |
-| thd_stretch | at most -55 dB | -89.0 dB | -82.5 dB (slow_hot) | thd |
-| noise, 1 kHz to 20 MHz, 20 MHz range (.noise estimate) | at most 300 uVrms | 192 uVrms | 239 uVrms (slow_hot) | noise |
-| offset, three sigma of 30 mismatch samples | within ±15 mV | 7.66 mV | 7.89 mV (slow_cold) | offset |
-| power | at most 25 mW | 16.8 mW | tt only | power |
-| function_typical and function (15 MHz tone, 20 MHz over 10 MHz range) | at least 10 dB | 12.8 dB | 12.5 dB (slow_hot) | function |
-| range_change_settling (stretch) | at most 200 ns | 22.5 ns | 23.5 ns (slow_hot) | function |
-| stability_dm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 66.0 deg | 59.6 deg (fast_cold) | stability |
-| stability_cm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 64.6 deg | 60.7 deg (fast_cold) | stability |
-| startup, output common mode within 10 mV | at most 5 us | 1.16 us | 2.84 us (slow_hot) | startup |
-| startup_common_mode (own row), worst biquad against vdd/2 | within ±50 mV | -3.8 mV | -28.4 mV (slow_cold) | startup |
-| vcm_error (own row), vcm against vdd/2 | within ±20 mV | -2.5 mV | -14.3 mV (slow_cold) | power |
-| model_cutoff_10m, model_cutoff_20m | within ±3 % | not built yet | | |
-| calibration rows | as locked | not built yet | | |
+| Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic | Bench |
+|---|---|---|---|---|---|---|
+| cutoff_20m, after trim | within ±5 % | -0.05 % | +2.24 % (slow_hot) | -0.19 % | +1.99 % (slow_hot) | ac |
+| cutoff_10m, after trim | within ±5 % | -0.15 % | +1.92 % (slow_hot) | -0.17 % | +1.86 % (slow_hot) | ac |
+| gain_20m / gain_10m | 0 dB ±0.5 dB | -0.038 dB | -0.055 dB (fast_cold) | -0.038 dB | -0.055 dB (fast_cold) | ac |
+| peaking_20m | at most 0.5 dB | 0.006 dB | 0.151 dB (slow_hot) | 0.001 dB | 0.129 dB (slow_hot) | ac |
+| peaking_10m | at most 0.5 dB | 0 dB | 0.004 dB (slow_hot) | 0 dB | 0.001 dB (slow_hot) | ac |
+| attenuation_20m at ten times the cutoff | at least 60 dB | 79.2 dB | 78.9 dB (fast_cold) | 79.4 dB | 79.1 dB (fast_cold) | ac |
+| attenuation_10m at ten times the cutoff | at least 60 dB | 79.4 dB | 79.2 dB (slow_hot) | 79.5 dB | 79.4 dB (slow_hot) | ac |
+| shape_20m (own row), largest deviation from Butterworth up to 1.5 fc | at most 0.5 dB | 0.067 dB | 0.370 dB (slow_hot) | 0.106 dB | 0.381 dB (fast_cold) | ac |
+| shape_10m (own row) | at most 0.5 dB | 0.033 dB | 0.143 dB (fast_cold) | 0.044 dB | 0.150 dB (fast_cold) | ac |
+| thd and thd_stretch, 0.6 Vppd, 2 MHz, 10 MHz range, 1.08 V | at most -46 dB and -55 dB | -88.3 dB | -81.7 dB (slow_hot) | -88.7 dB | -82.0 dB (slow_hot) | thd |
+| noise, 1 kHz to 20 MHz, 20 MHz range (.noise estimate) | at most 300 uVrms | 197 uVrms | 247 uVrms (slow_hot) | 196 uVrms | 246 uVrms (slow_hot) | noise |
+| offset, mean and three sigma of 30 mismatch samples | within ±15 mV | 6.82 mV | 6.96 mV (slow_hot) | 9.13 mV | 9.64 mV (slow_hot) | offset |
+| power | at most 25 mW | 16.9 mW | tt only | 16.9 mW | tt only | power |
+| function_typical and function (15 MHz tone, 20 MHz over 10 MHz range) | at least 10 dB | 13.9 dB | 13.6 dB (slow_hot) | 13.9 dB | 13.6 dB (slow_hot) | function |
+| range_change_settling (stretch) | at most 200 ns | 21.5 ns | 23.0 ns (slow_hot) | 21.5 ns | 23.0 ns (slow_hot) | function |
+| stability_dm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 62.1 deg | 56.9 deg (fast_cold) | 64.8 deg | 59.0 deg (fast_cold) | stability |
+| stability_cm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 64.2 deg | 60.4 deg (fast_cold) | 64.5 deg | 60.5 deg (fast_cold) | stability |
+| startup, output common mode within 10 mV | at most 5 us | 2.90 us | 3.54 us (slow_hot) | 2.63 us | 3.46 us (slow_hot) | startup |
+| startup_common_mode (own row), worst biquad against vdd/2 | within ±50 mV | 9.2 mV | -25.3 mV (slow_cold) | 9.2 mV | -25.4 mV (slow_cold) | startup |
+| vcm_error (own row), vcm against vdd/2 | within ±20 mV | 1.1 mV | -13.4 mV (slow_cold) | 1.1 mV | -13.4 mV (slow_cold) | power |
+| model_cutoff_10m, model_cutoff_20m | within ±3 % | not built yet | | | | |
+| calibration rows | as locked | not built yet | | | | |
 
-The untrimmed cutoff at code 7 in the 20 MHz range spans 16.2 MHz (slow_hot) to 24.8 MHz (fast_cold), and the search picks codes 2 and 13 there (ac bench, signoff sim at each corner). No row has been judged on an extracted layout yet, and the model and calibration rows wait for their parts. Every open item stands in signoff/pending. The AC response at tt after trim is shown below (doc/plots/ac_response_tt.png, drawn by scripts/plot_ac.py from the ac bench at tt).
+The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the same CI run (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| amp_phase_margin | at least 45 deg | 62.2 deg | 66.8 deg | 64.5 deg | 57.0 deg |
+| Unity-gain frequency of the loop | reported | 379 MHz | 385 MHz | 253 MHz | 540 MHz |
+| Gain-bandwidth at 20 MHz | reported | 790 MHz | 746 MHz | 527 MHz | 1137 MHz |
+| DC gain, loaded | reported | 63.1 dB | 65.0 dB | 58.8 dB | 66.1 dB |
+
+The amplifier's layout is 30,422 um2 and adds 1,482 fF of wiring capacitance (doc/notes/amp_layout.md, which also compares schematic and extracted figures). The offset of the extracted netlist reads lower than that of the schematic. In the extracted netlist every finger is a device of its own with its own mismatch draw, which may account for the difference, but this was not analysed further. Every row is also met at the two crossings that a locked corner can reach (doc/notes/crossings.md). The model and calibration rows wait for their parts, and every open item stands in signoff/pending. The AC response at tt after trim is shown below (doc/plots/ac_response_tt.png, drawn by scripts/plot_ac.py from the ac bench at tt by `make plot` on the commit that follows b1209ac, with the extracted amplifier).
 
 ![AC response at tt](doc/plots/ac_response_tt.png)
 
 ## 4. Use
 
-The following tools must be installed: ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (used by the sign-off for DRC, LVS and extraction), the IHP SG13G2 PDK under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this project, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending.
+The following tools must be installed: ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (used by the sign-off for DRC, LVS and extraction), the IHP SG13G2 PDK under PDK_ROOT, Python 3 with NumPy and pytest (and Matplotlib for `make plot`), and `signoff`, the sign-off command of this project, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending.
 
 | Command | Action |
 |---|---|

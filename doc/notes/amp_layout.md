@@ -54,6 +54,8 @@ The figures that moved when the extracted amplifier replaced the schematic one a
 
 The wiring capacitance on the stage 1 and stage 2 outputs lowers the unity-gain frequency by 7 % and costs 2.6 deg of differential phase margin. The gain-bandwidth at 20 MHz, which sets the cutoff, moves by only 1 %, so the cutoffs at code 7 move by 0.15 % and 0.04 %, and the trim picks the same code. The noise moves by 0.3 %.
 
+The final CI run and the schematic runs of the README, made on the retuned banks, show the same pattern at every corner. The worst differential phase margin goes from 59.0 deg to 56.9 deg at fast_cold, the worst cutoff error from +1.99 % to +2.24 % at slow_hot, and the noise from 245.6 uVrms to 246.6 uVrms at slow_hot. The offset of 30 mismatch samples reads 6.8 mV at tt on the extracted netlist against 9.1 mV on the schematic. In the extracted netlist every finger is a device with its own mismatch draw, which may account for this, but it was not analysed further.
+
 ## Source of figures
 
 Section 4 was made on commit ced42f6 with `signoff sim signoff/addaf.toml BENCH --corner tt` (benches ac, noise, stability) and `signoff sim signoff/amp.toml amp --corner tt`, each once with `--schematic` and once on the extracted netlist. The area, the wiring capacitance and the node capacitances come from the extraction of `signoff run signoff/amp.toml`, and the LU.b and wide-line margins from `make rules`. The bank sizes changed after that commit, so the cutoffs and margins in the README, which come from the final CI run, differ slightly.
