@@ -37,6 +37,11 @@ def level_at(frequency, gain_db, point):
     return float(numpy.interp(math.log(point), numpy.log(frequency), gain_db))
 
 
+def straightened(gain_db):
+    """log(10^(-g/10) - 1), linear in log frequency for a Butterworth magnitude."""
+    return numpy.log(10 ** (-numpy.asarray(gain_db) / 10) - 1)
+
+
 def stopband_level_at(frequency, gain_db, point):
     """Gain below 0 dB at point, interpolated where a Butterworth slope is straight.
 
@@ -50,7 +55,7 @@ def stopband_level_at(frequency, gain_db, point):
     pair = gain_db[index - 1:index + 1]
     if numpy.any(pair >= 0):
         raise MeasurementError(f"gain near {point:.4g} Hz is not below the reference")
-    straight = numpy.log(10 ** (-pair / 10) - 1)
+    straight = straightened(pair)
     fraction = math.log(point / frequency[index - 1]) / math.log(frequency[index] / frequency[index - 1])
     value = straight[0] + fraction * (straight[1] - straight[0])
     return -10 * math.log10(1 + math.exp(value))
@@ -64,7 +69,7 @@ def cutoff(frequency, gain_db):
     last = below[0]
     pair = gain_db[last - 1:last + 1]
     if pair[0] < 0:
-        low, high = numpy.log(10 ** (-pair / 10) - 1)
+        low, high = straightened(pair)
     else:
         low, high = pair[0] - HALF_POWER_DB, pair[1] - HALF_POWER_DB
     fraction = low / (low - high)
