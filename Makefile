@@ -8,7 +8,7 @@ AMP      := signoff/amp.toml
 GDS      := build/gds/mnmc_amp.gds
 PYTHON   ?= python3
 
-.PHONY: all netlists layout rules test unit signoff sim plot layout-plot blocks clean
+.PHONY: all netlists layout rules test unit signoff sim plot layout-plot blocks model-speed model-thd datasheet clean
 all: netlists layout
 
 # ----------------------------------------------------------------------------
@@ -60,6 +60,27 @@ plot: netlists layout
 
 layout-plot: $(GDS)
 	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/mnmc_amp_layout.png
+
+# ----------------------------------------------------------------------------
+# Model records outside CI, results in doc/results
+# ----------------------------------------------------------------------------
+MODEL_RUN := build/signoff/addaf.sim.model/spec/model/tt
+THD_RUN   := build/signoff/addaf.sim.thd/spec
+
+$(MODEL_RUN)/command.log: netlists layout
+	signoff sim $(CONFIG) model --corner tt
+
+model-speed: $(MODEL_RUN)/command.log
+	$(PYTHON) scripts/model_extras.py speed $(MODEL_RUN) | tee doc/results/model_speed.txt
+
+model-thd: $(MODEL_RUN)/command.log
+	signoff sim $(CONFIG) thd --corner tt --at vdd=1.08
+	$(PYTHON) scripts/model_extras.py thd $(MODEL_RUN) --transistor-values $(THD_RUN)/values.csv
+
+# Plots of doc/plots from a whole sign-off run (RUN=build/signoff/addaf)
+RUN ?= build/signoff/addaf
+datasheet:
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots
 
 # ----------------------------------------------------------------------------
 # Block testbenches, outside CI (make blocks CORNER=slow_cold)

@@ -108,8 +108,7 @@ not yet built says so.
 --------------------------
 
 The first cut and the plan of the later steps were reviewed again. The
-following table gives each finding with its fix and coverage. Findings 14
-to 17 concern the model and the calibration logic, which are not built yet.
+following table gives each finding with its fix and coverage.
 
 .. list-table::
    :header-rows: 1
@@ -155,27 +154,37 @@ to 17 concern the model and the calibration logic, which are not built yet.
        it picks one code too high.
      - High
      - Replica fixed part of 16.5 units, N for the nominal RC, no offset.
-     - Not built yet (calibration logic step).
+     - Own rows cutoff_calibrated_10m and cutoff_calibrated_20m
+       (model.fc10_calibrated_err_pct, model.fc20_calibrated_err_pct,
+       within 5 %) from a transistor AC at the code that rc_calibration
+       picks from the replica RC of each corner, and the nearest-code
+       check of calibration_bench over RC ratios of 0.75 to 1.41.
    * - 15
      - Driving the replica from trim makes every trial measure the held
        code, and driving the filter from the trials steps its cutoff.
      - Medium
      - A trial port for the replica bank, trim loaded from the result.
-     - Not built yet (calibration logic step).
+     - calibration_bench checks on every clock that trim holds while
+       cal_busy is high, and that trim changes only on cal_apply.
    * - 16
      - A search ends a fixed time after its request, so a request in a short
        gap loads a new code inside the next chirp.
      - Medium
      - trim loads only on cal_apply, and the datasheet states the search
        time.
-     - Not built yet (calibration logic step).
+     - calibration_bench cases with requests closer together than one
+       search, an apply with no result and a reset in the middle of a
+       search. The search time (508 clocks, 10.2 us at 50 MHz) is in the
+       datasheet.
    * - 17
      - A white noise density at the model output spreads over the whole
        band of its time step and reads four times the transistors' total.
      - Medium
      - The density is injected at each biquad's input, with a small flat
        floor.
-     - Not built yet (model step).
+     - The model bench prints model.model_noise_uvrms, the model's noise
+       from 1 kHz to 20 MHz, beside model.noise_uvrms from .noise at every
+       corner (no row binds their agreement).
    * - 18
      - A shape bound of 0.2 dB at every corner cannot be held by a fixed
        capacitor ratio while the gain-bandwidth moves over 0.53 to
@@ -213,7 +222,9 @@ their outcome.
        20 MHz range at 125 C, while every cutoff row passes because each
        corner picks its own code by sweep.
      - Medium
-     - Not yet built. The calibration logic must offer a recalibration
-       request between chirps, and the cutoffs must be checked at each
+     - rc_calibration restarts on each cal_req and loads trim on
+       cal_apply in a gap between chirps. The cutoffs are checked at each
        corner with the code that the logic picks.
-     - Listed in signoff/pending (calibration_recalibration).
+     - Own rows cutoff_calibrated_10m and cutoff_calibrated_20m. The model
+       bench also prints the cutoffs at the code picked at -40 C and held
+       at the corner's temperature (model.fc20_cold_code_err_pct).
