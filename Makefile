@@ -67,15 +67,16 @@ layout-plot: $(GDS)
 MODEL_RUN := build/signoff/addaf.sim.model/spec/model/tt
 THD_RUN   := build/signoff/addaf.sim.thd/spec
 
-$(MODEL_RUN)/command.log: netlists layout
+model-speed: netlists layout
 	signoff sim $(CONFIG) model --corner tt
+	{ echo "# written by make model-speed (scripts/model_extras.py speed) from the model bench at tt"; \
+	  $(PYTHON) scripts/model_extras.py speed $(MODEL_RUN); } | tee doc/results/model_speed.txt
 
-model-speed: $(MODEL_RUN)/command.log
-	$(PYTHON) scripts/model_extras.py speed $(MODEL_RUN) | tee doc/results/model_speed.txt
-
-model-thd: $(MODEL_RUN)/command.log
+# Both at 1.08 V, the supply of the THD row
+model-thd: netlists layout
+	signoff sim $(CONFIG) model --corner tt --at vdd=1.08
 	signoff sim $(CONFIG) thd --corner tt --at vdd=1.08
-	$(PYTHON) scripts/model_extras.py thd $(MODEL_RUN) --transistor-values $(THD_RUN)/values.csv
+	$(PYTHON) scripts/model_extras.py thd $(MODEL_RUN)_vdd_1.08 --transistor-values $(THD_RUN)/values.csv
 
 # Plots of doc/plots from a whole sign-off run (RUN=build/signoff/addaf)
 RUN ?= build/signoff/addaf

@@ -79,8 +79,10 @@ not yet built says so.
      - The CI budget left out the faults and the build, and a fault on a
        transient row reruns it at every corner.
      - Medium
-     - The circuit fault is aimed at an ac row. The model takes its clipping
-       from a DC sweep (not yet built).
+     - Both circuit faults are aimed at rows of the model bench, which
+       takes a few minutes a corner. The model takes its clipping from a
+       slow sine run as a transient, because operating points of a clipped
+       state fail at slow_cold (doc/notes/model_bench_convergence.md).
      - CI wall time reported in each closing note.
    * - 8
      - C1 off plates floated near vcm, so a change to the 10 MHz range

@@ -113,12 +113,14 @@ def thd_sweep(folder, corner, transistor_thd, work, table):
     swing = swing_at_limit(AMPLITUDES, levels, THD_LIMIT)
     with open(table, "w", newline="") as handle:
         writer = csv.writer(handle)
-        handle.write(f"# written by scripts/model_extras.py thd, model corner {corner}, code {code}, "
-                     f"10 MHz range, {THD_TONE / 1e6:g} MHz\n")
+        handle.write(f"# written by scripts/model_extras.py thd from the model bench run {os.path.basename(folder)}, "
+                     f"code {code}, 10 MHz range, {THD_TONE / 1e6:g} MHz, the transistor point from the thd bench\n")
         writer.writerow(["source", "amplitude_vpk_diff", "thd_db"])
         for amplitude, level in zip(AMPLITUDES, levels):
             writer.writerow(["model", f"{amplitude:.3f}", f"{level:.2f}"])
         writer.writerow(["transistor", f"{TRANSISTOR_VPPD / 2:.3f}", f"{transistor_thd:.2f}"])
+    with open(table, "a") as handle:
+        handle.write(f"# model swing at {THD_LIMIT} dB THD: {swing:.3f} Vppd\n")
     print(f"model_swing_at_limit_vppd = {swing:.3f}")
     print(f"transistor_thd_db = {transistor_thd:.2f}")
 

@@ -121,7 +121,7 @@ def thd_against_amplitude(table, output):
     if not model or not transistor:
         raise MeasurementError(f"{table}: needs model and transistor rows")
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6))
-    axes.plot(*zip(*model), "-", color="black", linewidth=1, label="model")
+    axes.plot(*zip(*model), "-", color="black", linewidth=1, label="model, tt, 1.08 V (below -140 dB drawn at -140 dB)")
     axes.plot(*zip(*transistor), "o", color="tab:red", label="transistors, tt, 1.08 V")
     axes.axhline(-46, color="0.5", linewidth=0.8)
     axes.set_xlabel("Differential output swing (Vppd)")

@@ -56,7 +56,7 @@ amp_bias_filter takes ibp, ibo and ibn and returns nb, no and pb through rppd an
 
 ## 3. Results
 
-The following table gives every row of the specification at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold, with the source of each pair of figures. In the extracted columns both amplifiers are the netlist extracted from the drawn layout (capacitance only) and every other cell is its schematic. These figures come from the CI run of `signoff run signoff/addaf.toml` on commit b1209ac (SIGNOFF OPEN, every transistor row met at every corner), which the sign-off labels "met on the schematic" because the other cells have no layout. The schematic columns come from `signoff sim signoff/addaf.toml BENCH --corner CORNER --schematic` for every bench and corner on the same commit. Noise is an estimate from .noise.
+The following table gives every row of the specification at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold, with the source of each pair of figures. In the extracted columns both amplifiers are the netlist extracted from the drawn layout (capacitance only) and every other cell is its schematic. These figures come from the CI run of `signoff run signoff/addaf.toml` on commit 7173049, in which every row is met at every corner and which the sign-off labels "met on the schematic" because the other cells have no layout. The schematic columns come from `signoff sim signoff/addaf.toml BENCH --corner CORNER --schematic` for every bench and corner on commit b1209ac, whose circuit files are those of 7173049. Noise is an estimate from .noise. The model rows compare the model with the transistors of the same run, and the calibration rows come from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic | Bench |
 |---|---|---|---|---|---|---|
@@ -80,10 +80,17 @@ The following table gives every row of the specification at the typical corner (
 | startup, output common mode within 10 mV | at most 5 us | 2.90 us | 3.54 us (slow_hot) | 2.63 us | 3.46 us (slow_hot) | startup |
 | startup_common_mode (own row), worst biquad against vdd/2 | within ±50 mV | 9.2 mV | -25.3 mV (slow_cold) | 9.2 mV | -25.4 mV (slow_cold) | startup |
 | vcm_error (own row), vcm against vdd/2 | within ±20 mV | 1.1 mV | -13.4 mV (slow_cold) | 1.1 mV | -13.4 mV (slow_cold) | power |
-| model_cutoff_10m, model_cutoff_20m | within ±3 % | not built yet | | | | |
-| calibration rows | as locked | not built yet | | | | |
+| cutoff_calibrated_20m (own row), code by rc_calibration | within ±5 % | -0.06 % | -2.84 % (slow_hot) | not run | not run | model |
+| cutoff_calibrated_10m (own row), code by rc_calibration | within ±5 % | -0.16 % | -3.01 % (slow_hot) | not run | not run | model |
+| model_cutoff_20m, model against transistors at the swept code | within ±3 % | -0.47 % | -0.79 % (slow_hot) | not run | not run | model |
+| model_cutoff_10m | within ±3 % | -0.16 % | -0.27 % (slow_hot) | not run | not run | model |
+| calibration_bench, failures of the self-checking bench (Icarus) | 0 | 0 | tt only | | | calibration_bench |
+| calibration_reset, unknown outputs after reset (Icarus) | 0 | 0 | tt only | | | calibration_reset |
+| calibration_setup_slow, calibration_setup_fast (stock flow, 5 % derate) | at least 0 ns | 9.715 ns, 9.885 ns | flow corners | | | calibration_flow |
+| calibration_hold_slow, calibration_hold_fast | at least 0 ns | 0.335 ns, 0.113 ns | flow corners | | | calibration_flow |
+| calibration_derate, calibration_routing | at least 5 %, no violation | 5.00 %, 0 | | | | calibration_flow |
 
-The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the same CI run (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist.
+The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the CI run on b1209ac (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist. The CI run on 7173049 gave the same phase margins (62.2, 66.8, 64.5 and 57.0 deg) and SIGNOFF PASS.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -92,13 +99,13 @@ The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row 
 | Gain-bandwidth at 20 MHz | reported | 790 MHz | 746 MHz | 527 MHz | 1137 MHz |
 | DC gain, loaded | reported | 63.1 dB | 65.0 dB | 58.8 dB | 66.1 dB |
 
-The amplifier's layout is 30,422 um2 and adds 1,482 fF of wiring capacitance (doc/notes/amp_layout.md, which also compares schematic and extracted figures). The offset of the extracted netlist reads lower than that of the schematic. In the extracted netlist every finger is a device of its own with its own mismatch draw, which may account for the difference, but this was not analysed further. Every row is also met at the two crossings that a locked corner can reach (doc/notes/crossings.md). The model and calibration rows wait for their parts, and every open item stands in signoff/pending. The AC response at tt after trim is shown below (doc/plots/ac_response_tt.png, drawn by scripts/plot_ac.py from the ac bench at tt by `make plot` on the commit that follows b1209ac, with the extracted amplifier).
+The amplifier's layout is 30,422 um2 and adds 1,482 fF of wiring capacitance (doc/notes/amp_layout.md, which also compares schematic and extracted figures). The offset of the extracted netlist reads lower than that of the schematic. In the extracted netlist every finger is a device of its own with its own mismatch draw, which may account for the difference, but this was not analysed further. Every row is also met at the two crossings that a locked corner can reach (doc/notes/crossings.md). The datasheet, doc/datasheet.md, gives every row with its minimum and maximum over the corners, the codes picked per corner, the calibration sequence and the model's accuracy. Every open item stands in signoff/pending. The AC response at tt after trim is shown below (doc/plots/ac_response_tt.png, drawn by scripts/plot_ac.py from the ac bench at tt by `make plot` on the commit that follows b1209ac, with the extracted amplifier).
 
 ![AC response at tt](doc/plots/ac_response_tt.png)
 
 ## 4. Use
 
-The following tools must be installed: ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (used by the sign-off for DRC, LVS and extraction), the IHP SG13G2 PDK under PDK_ROOT, Python 3 with NumPy and pytest (and Matplotlib for `make plot`), and `signoff`, the sign-off command of this project, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending.
+The following tools must be installed: ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (used by the sign-off for DRC, LVS and extraction), the IHP SG13G2 PDK under PDK_ROOT, Icarus Verilog 13 (model and calibration benches), OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and a Yosys that has read_slang built in (the calibration logic's flow), Python 3 with NumPy and pytest (and Matplotlib for `make plot` and `make datasheet`), and `signoff`, the sign-off command of this project, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending.
 
 | Command | Action |
 |---|---|
@@ -109,6 +116,9 @@ The following tools must be installed: ngspice 45, xschem, KLayout with its Pyth
 | `make plot` | the AC plot of doc/plots from a typical run |
 | `make blocks CORNER=slow_cold` | the block testbenches at one corner or crossing, outside CI |
 | `make layout-plot` | the layout plot of doc/plots (scripts/plot_layout.py) |
+| `make model-speed` | the model and the transistor filter on the same 2 us stimulus, with the ratio of their run times (doc/results/model_speed.txt) |
+| `make model-thd` | THD against output swing on the model at 2 MHz in the 10 MHz range at 1.08 V, with the transistor point (doc/results/model_thd.csv) |
+| `make datasheet RUN=FOLDER` | the datasheet curves of doc/plots from the build folder of a whole sign-off run |
 
 ## 5. Repository
 
@@ -117,11 +127,15 @@ The following tools must be installed: ngspice 45, xschem, KLayout with its Pyth
 | xschem/ | leaf cells as xschem schematics and symbols; mnmc_amp and amp_bias_filter are drawn, the banks, driver and bias cells are written by the scripts in xschem/generators/ |
 | layout/ | mnmc_amp.py, the KLayout script that draws the amplifier from the kit's PCells |
 | spice/ | the hand-written levels above the cells: mfb_biquad.spice and addaf.spice |
+| rtl/ | the real-number model addaf_model.sv and the calibration logic rc_calibration.sv |
+| flow/ | the stock OpenROAD flow settings of rc_calibration and flow/run_flow.py, which runs it and reads its slacks |
 | benches/ | the ngspice testbenches of the specification rows, with their measurement scripts in benches/post/ |
 | benches/blocks/ | block testbenches run outside CI |
+| benches/model/ | the model bench (fit, model run and calibrated cutoffs) and the model's Icarus testbench |
+| benches/calibration/ | the calibration logic's self-checking bench, reset test, code-pick bench and behavioural replica |
 | signoff/ | the sign-off configurations of the filter (addaf.toml) and of the drawn amplifier (amp.toml), their locked limits and the list of open items |
 | scripts/ | netlisting, block-bench runner, layout rule check and plots |
 | tests/ | tests of the measurement and rule-check scripts, and the planted faults in tests/faults/ |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes, plots and the records of the model targets in doc/results |
 
 The design notes under doc/notes/ record operating points, sizing choices and every design failure met, with its cause and fix. doc/design_review.rst gives each finding of the plan review with the test or run that covers it.
