@@ -133,7 +133,7 @@ The logic was checked as listed below. The bench and reset figures come from the
 | Derate read back from the timing run | % | 5.00 |
 | Detailed routing and antenna violations | count | 0 |
 
-The setup figures are those of the rc_fast input, which is bounded by a 10 ns maximum delay into its synchronizer. The block has 143 cells with 31 flip-flops on a 120 um by 120 um die.
+The setup figures are those of the rc_fast input, which is bounded by a 10 ns maximum delay into its synchronizer. The flow's synthesis gives 143 cells with 31 flip-flops, placed on a 120 um by 120 um die.
 
 ## 6. Model
 
@@ -171,7 +171,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | tests/faults/amp_layout_rz_open.patch | the via stack from the nulling resistors to the output line left out of the amplifier layout | lvs (signoff/amp.toml) |
 | tests/faults/calibration_wrong_sense.patch | the last bit of the search kept on the wrong comparator sense | calibration_bench |
 
-In the CI run on 7173049 the logic fault gave 127 failures of calibration_bench, and the driver fault moved model_cutoff_20m to between -7.9 % and +7.1 % at the four corners. The biquad 2 fault was then judged by cutoff_20m, which it failed, and its run took 24 minutes because the ac bench's trim search at slow_hot converges slowly with it. It is now judged by cutoff_calibrated_20m, which reads -40.3 % at tt and -41.7 % at slow_hot with the fault (`signoff sim signoff/addaf.toml model` on a patched copy). The layout fault fails LVS in every CI run of signoff/amp.toml.
+In the CI run on 7173049 the logic fault gave 127 failures of calibration_bench, and the driver fault moved model_cutoff_20m to between -7.9 % and +7.1 % at the four corners. The biquad 2 fault was then judged by cutoff_20m, which it failed, and its run took 24 minutes because the ac bench's trim search at slow_hot converges slowly with it. It is now judged by cutoff_calibrated_20m, which the CI run on 418abea found between -40.0 % and -41.7 % at the four corners with the fault. That run gave the same figures as the run on 7173049 for every row, and the same catches for the other faults. The layout fault fails LVS in every CI run of signoff/amp.toml.
 
 ## 8. Plots
 
