@@ -47,6 +47,17 @@ def model_cutoff(values, band, code):
 # ----------------------------------------------------------------------------
 # Curves
 # ----------------------------------------------------------------------------
+def finish(figure, axes, xlabel, ylabel, title, output, minor=False):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both" if minor else "major", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    pyplot.close(figure)
+
+
 def response(run_folder, output):
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
@@ -57,14 +68,8 @@ def response(run_folder, output):
                           label=corner if band == 20 else None)
     axes.set_xlim(1e5, 1e9)
     axes.set_ylim(-100, 5)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Differential gain (dB)")
-    axes.set_title("Response after trim, 20 MHz (solid) and 10 MHz (dashed) ranges")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    pyplot.close(figure)
+    finish(figure, axes, "Frequency (Hz)", "Differential gain (dB)",
+           "Response after trim, 20 MHz (solid) and 10 MHz (dashed) ranges", output, minor=True)
 
 
 def cutoff_against_code(run_folder, output):
@@ -85,14 +90,8 @@ def cutoff_against_code(run_folder, output):
                 axes.plot(code, 100 * (float(found[0]) / TARGET[band] - 1), "o", color=COLOURS[corner],
                           markersize=3)
     axes.axhspan(-5, 5, color="0.9")
-    axes.set_xlabel("Trim code")
-    axes.set_ylabel("Cutoff error (%)")
-    axes.set_title("Cutoff against code, model (lines) and transistors (dots)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    pyplot.close(figure)
+    finish(figure, axes, "Trim code", "Cutoff error (%)",
+           "Cutoff against code, model (lines) and transistors (dots)", output)
 
 
 def noise_density(run_folder, output):
@@ -102,14 +101,8 @@ def noise_density(run_folder, output):
                                                           "noise_r20_output.dat"), 1)
         axes.loglog(frequency, density * 1e9, color=COLOURS[corner], linewidth=1, label=corner)
     axes.set_xlim(1e3, 4e8)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Output noise (nV/rtHz)")
-    axes.set_title("Differential output noise, 20 MHz range, code 7, estimate from .noise")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    pyplot.close(figure)
+    finish(figure, axes, "Frequency (Hz)", "Output noise (nV/rtHz)",
+           "Differential output noise, 20 MHz range, code 7, estimate from .noise", output, minor=True)
 
 
 def thd_against_amplitude(table, output):
@@ -124,14 +117,8 @@ def thd_against_amplitude(table, output):
     axes.plot(*zip(*model), "-", color="black", linewidth=1, label="model, tt, 1.08 V (below -140 dB drawn at -140 dB)")
     axes.plot(*zip(*transistor), "o", color="tab:red", label="transistors, tt, 1.08 V")
     axes.axhline(-46, color="0.5", linewidth=0.8)
-    axes.set_xlabel("Differential output swing (Vppd)")
-    axes.set_ylabel("THD (dB)")
-    axes.set_title("THD against swing, 2 MHz, 10 MHz range")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    pyplot.close(figure)
+    finish(figure, axes, "Differential output swing (Vppd)", "THD (dB)",
+           "THD against swing, 2 MHz, 10 MHz range", output)
 
 
 def main():

@@ -57,7 +57,7 @@ fi
 
 # Compile
 # The RTL holds no delay, so its missing timescale is not reported.
-if ! iverilog -g2012 -Wall -Wno-timescale -s "$top" -o "$work/$top.vvp" "${sources[@]}" >"$work/$top.compile.log" 2>&1; then
+if ! iverilog -g2012 -I "$benches" -Wall -Wno-timescale -s "$top" -o "$work/$top.vvp" "${sources[@]}" >"$work/$top.compile.log" 2>&1; then
   cat "$work/$top.compile.log" >&2
   echo "run_calibration: iverilog failed on $top" >&2
   exit 1

@@ -7,38 +7,11 @@ module pick_code_tb;
 
     localparam int WAIT_LIMIT = 2000;
 
-    logic       clk;
-    logic       rst_n;
-    logic       cal_req;
-    logic       cal_apply;
-    logic       rc_fast;
-    logic       rc_reset;
-    logic [3:0] trial;
-    logic [3:0] trim;
-    logic       cal_busy;
-    logic       cal_done;
+    `include "calibration_harness.svh"
 
-    rc_calibration dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cal_req  (cal_req),
-        .cal_apply(cal_apply),
-        .rc_fast  (rc_fast),
-        .rc_reset (rc_reset),
-        .trial    (trial),
-        .trim     (trim),
-        .cal_busy (cal_busy),
-        .cal_done (cal_done)
-    );
+    rc_calibration dut (.*);
 
-    rc_replica replica (
-        .rc_reset(rc_reset),
-        .trial   (trial),
-        .rc_fast (rc_fast)
-    );
-
-    initial clk = 1'b0;
-    always #10 clk = ~clk;
+    rc_replica replica (.*);
 
     // search_clocks counts rising edges after rst_n rises, up to and
     // including the one that sets cal_done.

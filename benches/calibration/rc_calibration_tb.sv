@@ -17,41 +17,14 @@ module rc_calibration_tb;
     localparam int  RATIO_COUNT      = 57;
     localparam int  PRINT_LIMIT      = 40;
 
-    logic       clk;
-    logic       rst_n;
-    logic       cal_req;
-    logic       cal_apply;
-    logic       rc_fast;
-    logic       rc_reset;
-    logic [3:0] trial;
-    logic [3:0] trim;
-    logic       cal_busy;
-    logic       cal_done;
+    `include "calibration_harness.svh"
 
     rc_calibration #(
         .DISCHARGE_CYCLES(DISCHARGE_CYCLES),
         .CHARGE_CYCLES   (CHARGE_CYCLES)
-    ) dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cal_req  (cal_req),
-        .cal_apply(cal_apply),
-        .rc_fast  (rc_fast),
-        .rc_reset (rc_reset),
-        .trial    (trial),
-        .trim     (trim),
-        .cal_busy (cal_busy),
-        .cal_done (cal_done)
-    );
+    ) dut (.*);
 
-    rc_replica #(.CHARGE_CYCLES(CHARGE_CYCLES)) replica (
-        .rc_reset(rc_reset),
-        .trial   (trial),
-        .rc_fast (rc_fast)
-    );
-
-    initial clk = 1'b0;
-    always #10 clk = ~clk;
+    rc_replica #(.CHARGE_CYCLES(CHARGE_CYCLES)) replica (.*);
 
     // ------------------------------------------------------------------------
     // Failure count

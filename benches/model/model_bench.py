@@ -168,6 +168,8 @@ def driver_states(folder, settings, states):
     NOR pairs make Newton fail from the levels of another code, so every
     nodeset takes the driver's own levels from this run.
     """
+    if not states:
+        return {}
     inputs = ["vsup vdd 0 dc {vdd}",
               "vrange range_drv 0 dc 0", "rrange range_drv range_sel 100"]
     inputs += [f"vtrim{bit} trim{bit}_drv 0 dc 0\nrtrim{bit} trim{bit}_drv trim{bit} 100" for bit in range(4)]
@@ -190,9 +192,8 @@ def driver_states(folder, settings, states):
     return levels
 
 
-def state_deck(folder, settings, filter_nodes, band, code, title, control):
+def state_deck(folder, settings, filter_nodes, driver, band, code, title, control):
     """A deck at one range and code, with the nodeset of that state."""
-    driver = driver_states(folder, settings, [(band, code)])[(band, code)]
     path = os.path.join(folder, f"nodeset_r{band}_c{code:02d}.inc")
     with open(path, "w") as handle:
         for name, value in {**filter_nodes, **driver}.items():
@@ -203,6 +204,7 @@ def state_deck(folder, settings, filter_nodes, band, code, title, control):
 def cutoff_runs(folder, settings, filter_nodes, codes):
     """-3 dB frequencies at the given codes of each range, by range and code."""
     cutoffs = {}
+    levels = driver_states(folder, settings, [(band, code) for band in RANGES for code in codes[band]])
     for band in RANGES:
         target = TARGET[band]
         for code in sorted(codes[band]):
@@ -210,7 +212,8 @@ def cutoff_runs(folder, settings, filter_nodes, codes):
             control = [f"ac dec 100 {target / 20:.6g} {target * 2.5:.6g}",
                        "let gd = db(v(outp) - v(outn))", "let gcut = gd[0] - 3",
                        "meas ac fcut when gd = gcut fall=1", f"echo \"fcut = $&fcut\""]
-            output = ngspice(folder, name, state_deck(folder, settings, filter_nodes, band, code, "cutoff", control))
+            text = state_deck(folder, settings, filter_nodes, levels[(band, code)], band, code, "cutoff", control)
+            output = ngspice(folder, name, text)
             cutoffs[(band, code)] = echoed(output, "fcut", name)
     return cutoffs
 
@@ -247,6 +250,7 @@ def swept_codes(folder, settings, filter_nodes, start, extra):
 def section_runs(folder, settings, filter_nodes):
     """Sections at the fitted codes, noise at code 7, offset and clipping, one deck a state."""
     output = ""
+    levels = driver_states(folder, settings, [(band, code) for band in RANGES for code in CODES])
     for band in RANGES:
         for code in CODES:
             control = ["ac dec 40 100k 100meg",
@@ -276,8 +280,9 @@ def section_runs(folder, settings, filter_nodes):
                             "let drive = v(sigp) - v(sign)", "let swing = v(outp) - v(outn)",
                             "wrdata clip.dat drive swing", "destroy all"]
             name = f"sections_r{band}_c{code:02d}"
-            output += ngspice(folder, name, state_deck(folder, settings, filter_nodes, band, code,
-                                                       "sections, noise and clipping", control))
+            text = state_deck(folder, settings, filter_nodes, levels[(band, code)], band, code,
+                              "sections, noise and clipping", control)
+            output += ngspice(folder, name, text)
     return output
 
 
