@@ -24,4 +24,4 @@ Densities taken from the spectra at 1 MHz alone gave a model noise 16 % below th
 
 ## 5. Source of figures
 
-Sections 1 and 2: ngspice runs of the model bench decks at tt by hand and through `signoff sim signoff/addaf.toml model --corner CORNER` on the commit that adds the model bench. Section 3: the same bench at slow_cold and fast_cold, and one hand run of the nested sweep at slow_cold. Section 4: the fit of the tt records before and after the change, and the model bench at all four corners.
+Every figure is from the transistors with both amplifiers extracted from their layout and the other cells as schematics. Sections 1 and 2: ngspice runs of the model bench decks at tt by hand and through `signoff sim signoff/addaf.toml model --corner CORNER` on the commit that adds the model bench. Section 3: the same bench at slow_cold and fast_cold, and one hand run of the nested sweep at slow_cold. Section 4: the fit of the tt records before and after the change, and the model bench at all four corners.
