@@ -1,7 +1,7 @@
 # ============================================================================
 # Makefile  Netlists, measurement tests, simulation and sign-off
 # ============================================================================
-CELLS    := mnmc_amp amp_bias_filter bias_mirror vcm_buffer cap_bank_shunt cap_bank_feedback range_trim_driver
+CELLS    := mnmc_amp amp_bias_filter bias_mirror vcm_buffer cap_bank_shunt cap_bank_feedback driver_group
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/addaf.toml
 AMP      := signoff/amp.toml

@@ -21,24 +21,15 @@ foreach band 20 10
 * Pins at the picked code
 * ----------------------------------------------------------------------------
   if $band = 20
-    let code = $code20
-    let level = 0
+    let pin_code = $code20
+    let pin_range = 0
     let target = 20e6
   else
-    let code = $code10
-    let level = supply
+    let pin_code = $code10
+    let pin_range = 1
     let target = 10e6
   end
-  alter vrange dc = $&level
-  alter @vrange[pwl] = [ 0 $&level 1 $&level ]
-  let level = supply*(code - 2*floor(code/2))
-  alter vtrim0 dc = $&level
-  let level = supply*(floor(code/2) - 2*floor(code/4))
-  alter vtrim1 dc = $&level
-  let level = supply*(floor(code/4) - 2*floor(code/8))
-  alter vtrim2 dc = $&level
-  let level = supply*floor(code/8)
-  alter vtrim3 dc = $&level
+.include benches/include/pins.inc
 
 * ----------------------------------------------------------------------------
 * Response and its figures
@@ -59,7 +50,7 @@ foreach band 20 10
   else
     let fc_untrimmed_mhz = $fc10_code7/1e6
   end
-  echo "code$band = $&code"
+  echo "code$band = $&pin_code"
   echo "fc{$band}_err_pct = $&fc_err_pct"
   echo "gain{$band}_db = $&gain"
   echo "peak{$band}_db = $&peak_db"

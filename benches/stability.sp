@@ -10,15 +10,16 @@ Addaf stability: differential and common-mode loop gain of both amplifiers
 
 .control
 set num_threads=1
+let supply = @vsup[dc]
+alter @vsigp[acmag] = 0
+alter @vsign[acmag] = 0
 
 foreach section 1 2
   foreach band 0 1
     foreach trim 0 15
-      alterparam rng = $band
-      alterparam code = $trim
-      reset
-      alter @vsigp[acmag] = 0
-      alter @vsign[acmag] = 0
+      let pin_range = $band
+      let pin_code = $trim
+.include benches/include/pins.inc
       set tag = bq{$section}_r{$band}_c{$trim}
       if $section = 1
         set loadp = xdut.midp

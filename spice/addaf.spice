@@ -2,6 +2,7 @@
 * addaf.spice  Addaf top level, two biquads with bias and drivers
 * ============================================================================
 .include mfb_biquad.spice
+.include range_trim_driver.spice
 
 .subckt addaf vdd vss inp inn outp outn vcm ibias range_sel trim0 trim1 trim2 trim3
 

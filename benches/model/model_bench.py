@@ -89,9 +89,9 @@ def deck(settings, title, control, nodeset=None):
     lines = [f"Addaf model bench: {title}", f".include {settings['SIGNOFF_HEADER']}"]
 
     # Newton from a stored operating point converges in a few steps, where
-    # gmin and source stepping from scratch take about 25 s an analysis.
+    # gmin stepping from scratch takes 4 s to 8 s an analysis.
     if nodeset:
-        lines += [".option noopiter=0", f".include {nodeset}"]
+        lines += [f".include {nodeset}"]
     lines += [f".include {settings['SIGNOFF_NETLIST']}",
               f".include {ROOT}/spice/addaf.spice",
               f".include {ROOT}/benches/include/harness.inc",
@@ -164,9 +164,9 @@ def store_operating_point(folder, settings):
 def driver_states(folder, settings, states):
     """Node voltages of range_trim_driver alone at each range and code.
 
-    The driver swings rail to rail with the code, and its cross-coupled
-    NOR pairs make Newton fail from the levels of another code, so every
-    nodeset takes the driver's own levels from this run.
+    The driver swings rail to rail with the code, and Newton fails on its
+    gate chains from the levels of another code, so every nodeset takes
+    the driver's own levels from this run.
     """
     if not states:
         return {}
@@ -180,7 +180,8 @@ def driver_states(folder, settings, states):
         control += pins(band, code)
         control += ["op", f"print all > driver_r{band}_c{code:02d}.txt", "destroy all"]
     text = (f"Addaf model bench: driver levels\n.include {settings['SIGNOFF_HEADER']}\n"
-            f".include {settings['SIGNOFF_NETLIST']}\n" + "\n".join(inputs) +
+            f".include {settings['SIGNOFF_NETLIST']}\n.include {ROOT}/spice/range_trim_driver.spice\n" +
+            "\n".join(inputs) +
             f"\nxdrv vdd 0 range_sel trim0 trim1 trim2 trim3 {outputs} range_trim_driver\n"
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     ngspice(folder, "driver", text)

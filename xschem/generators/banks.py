@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# banks.py  Generator of the capacitor banks and their driver
+# banks.py  Generator of the capacitor banks
 # ============================================================================
 # Usage: python3 xschem/generators/banks.py
-import math
 
 from sheet import Sheet, junction_expr
 
@@ -95,100 +94,6 @@ def cap_bank_feedback():
     sheet.write({"cw": "5.27u", "cl": "5.27u", "cwb": "5.27u", "clb": "5.27u", "sw": "6u"})
 
 
-# ----------------------------------------------------------------------------
-# range_trim_driver
-# ----------------------------------------------------------------------------
-def fingers(width, widest=4.0):
-    """Fingers of at most widest um, finger width rounded up to 10 nm."""
-    count = max(1, math.ceil(width / widest - 1e-9))
-    finger = math.ceil(width / count * 100 - 1e-9) / 100
-    return round(finger * count, 2), count
-
-
-class Logic:
-    """Static CMOS gates in minimum length, numbered MN1, MP2, ..."""
-
-    def __init__(self, sheet):
-        self.sheet = sheet
-        self.count = 0
-
-    def device(self, kind, x, y, pins, width, note):
-        self.count += 1
-        width, count = fingers(width)
-        prefix = "MN" if kind == "nmos" else "MP"
-        self.sheet.mos(kind, f"{prefix}{self.count}", x, y, pins, width, 0.13, count, note)
-
-    def inv(self, x, y, a, z, wn, note):
-        self.device("pmos", x, y, (z, a, "vdd", "vdd"), 2 * wn, note)
-        self.device("nmos", x, y + 110, (z, a, "vss", "vss"), wn, note)
-
-    def nor2(self, x, y, a, b, z, mid, wn, note):
-        self.device("pmos", x, y, (mid, a, "vdd", "vdd"), 4 * wn, note)
-        self.device("pmos", x, y + 110, (z, b, mid, "vdd"), 4 * wn, "series pair, 4x for the stack")
-        self.device("nmos", x, y + 220, (z, a, "vss", "vss"), wn, note)
-        self.device("nmos", x + 200, y + 220, (z, b, "vss", "vss"), wn, note)
-
-    def nand2(self, x, y, a, b, z, mid, wn, note):
-        self.device("pmos", x, y, (z, a, "vdd", "vdd"), 2 * wn, note)
-        self.device("pmos", x + 200, y, (z, b, "vdd", "vdd"), 2 * wn, note)
-        self.device("nmos", x, y + 110, (z, a, mid, "vss"), 2 * wn, "series pair, 2x for the stack")
-        self.device("nmos", x, y + 220, (mid, b, "vss", "vss"), 2 * wn, "series pair, 2x for the stack")
-
-
-def range_trim_driver():
-    sheet = Sheet("range_trim_driver", "Bank enables with break before make", __file__,
-                  banner_at=(-100, -420), note_at=(70, -20))
-    ports = [("vdd", "inout"), ("vss", "inout"), ("range_sel", "in")]
-    ports += [(f"trim{bit}", "in") for bit in range(4)]
-    ports += [(f"on_{group}", "out") for group, _ in GROUPS]
-    ports += [(f"off_{group}", "out") for group, _ in GROUPS]
-    sheet.port_column(ports, -400, -300)
-    logic = Logic(sheet)
-
-    sheet.text("Input decode", 0, -340)
-    logic.inv(0, -250, "range_sel", "range_b", 0.5, "minimum, one gate load")
-    for bit in range(4):
-        x = 400 + 900 * bit
-        logic.inv(x, -250, f"trim{bit}", f"trim_b{bit}", 0.5, "minimum, one gate load")
-        logic.nand2(x + 300, -250, "range_sel", f"trim{bit}", f"en_b_b{bit}", f"nand_mid{bit}", 0.5,
-                    "minimum decode")
-        logic.inv(x + 300, 100, f"en_b_b{bit}", f"en_b{bit}", 0.5, "minimum, one gate load")
-
-    # Enable and its complement for each group
-    enables = {"a0": ("trim0", "trim_b0"), "a1": ("trim1", "trim_b1"), "a2": ("trim2", "trim_b2"),
-               "a3": ("trim3", "trim_b3"), "bb": ("range_sel", "range_b")}
-    for bit in range(4):
-        enables[f"b{bit}"] = (f"en_b{bit}", f"en_b_b{bit}")
-
-    for index, (group, units) in enumerate(GROUPS):
-        enable, enable_b = enables[group]
-        x = 1600 * index
-
-        y = 500
-        sheet.text(f"Group {group}, on path", x - 50, y - 80)
-        width_on = 2.5 * units
-        width_mid = max(0.5, width_on / 5)
-        width_nor = max(0.4, width_mid / 4)
-        logic.nor2(x, y, enable_b, f"off_{group}", f"on_pre_{group}", f"on_stack_{group}", width_nor,
-                   "NOR of the crossed pair, low\nthreshold on the off_ input")
-        logic.inv(x + 500, y, f"on_pre_{group}", f"on_mid_{group}", width_mid, "fanout about 5")
-        logic.inv(x + 500, y + 250, f"on_mid_{group}", f"on_{group}", width_on,
-                  f"{units} unit{plural(units)} of switch gates in 4 banks\n"
-                  "x 2 sides, about 0.22 pF per unit")
-
-        y = 1200
-        sheet.text(f"Group {group}, off path", x - 50, y - 80)
-        width_off = max(0.6, 0.3 * units)
-        logic.nor2(x, y, enable, f"on_{group}", f"off_pre_{group}", f"off_stack_{group}", 0.4,
-                   "NOR of the crossed pair, low\nthreshold on the on_ input")
-        logic.inv(x + 500, y, f"off_pre_{group}", f"off_mid_{group}", 0.4, "minimum")
-        logic.inv(x + 500, y + 250, f"off_mid_{group}", f"off_{group}", width_off,
-                  "light load, PMOS and short\nswitch of the feedback banks")
-
-    sheet.write()
-
-
 if __name__ == "__main__":
     cap_bank_shunt()
     cap_bank_feedback()
-    range_trim_driver()

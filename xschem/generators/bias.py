@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# bias.py  Generator of the bias_mirror and vcm_buffer cells
+# bias.py  Generator of the bias_mirror cell
 # ============================================================================
 # Usage: python3 xschem/generators/bias.py
 from sheet import Sheet
@@ -56,33 +56,5 @@ def bias_mirror():
     sheet.write()
 
 
-# ----------------------------------------------------------------------------
-# vcm_buffer
-# ----------------------------------------------------------------------------
-def vcm_buffer():
-    sheet = Sheet("vcm_buffer", "Mid-supply common-mode reference", __file__,
-                  banner_at=(-40, -780), note_at=(-20, 50))
-    sheet.port_column([("vdd", "inout"), ("vss", "inout"), ("vcm", "out")], -40, -500)
-
-    sheet.text("Reference string", 100, -520)
-    sheet.rppd("R1", 140, -420, ("vdd", "replica_gate"), "1e-6", "23e-6", "6 kohm, string 31 uA at tt")
-    sheet.mos("nmos", "M1", 120, -300, ("replica_gate", "replica_gate", "tap", "vss"), 10, 1, 2,
-              "Replica of M3, source at tap\n10/1 um, VGS below vdd/2 at slow_cold")
-    sheet.rppd("R2", 140, -160, ("tap", "sink_gate"), "1e-6", "23e-6", "Matched to R1")
-    sheet.mos("nmos", "M2", 120, -40, ("sink_gate", "sink_gate", "vss", "vss"), 5.2, 1, 1,
-              "5.2/1 um, twice the density of M1\nso its VGS rises by about the\n"
-              "60 mV body effect of M1")
-
-    sheet.text("Follower and sink", 600, -520)
-    sheet.mos("nmos", "M3", 620, -400, ("vdd", "replica_gate", "vcm", "vss"), 30, 1, 6,
-              "3x M1, same current density")
-    sheet.mos("nmos", "M4", 620, -220, ("vcm", "sink_gate", "vss", "vss"), 15.6, 1, 3,
-              "3x M2, 94 uA at tt")
-    sheet.cmim("C1", 900, -300, ("vcm", "vss"), "36.5e-6", "36.5e-6", "36.5x36.5 um, 2.0 pF at typ")
-
-    sheet.write()
-
-
 if __name__ == "__main__":
     bias_mirror()
-    vcm_buffer()
