@@ -272,17 +272,17 @@ N 2160 420 2160 480 {lab=off_pre}
 N 2160 480 2180 480 {lab=off_pre}
 C {devices/lab_pin.sym} 2160 420 0 0 {name=l86 lab=off_pre}
 T {Minimum} 2240 300 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 360 0 0 {name=MP15 l=0.13u w='2*max(0.6u,0.3u*units)' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 360 0 0 {name=MP15 l=0.13u w='2*max(1.2u,0.3u*units)' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as='2*max(0.6u,0.3u*units)*0.34u' ad='2*max(0.6u,0.3u*units)*0.34u' ps='2*(2*max(0.6u,0.3u*units)+0.34u)' pd='2*(2*max(0.6u,0.3u*units)+0.34u)'}
+as='2*max(1.2u,0.3u*units)*0.34u' ad='2*max(1.2u,0.3u*units)*0.34u' ps='2*(2*max(1.2u,0.3u*units)+0.34u)' pd='2*(2*max(1.2u,0.3u*units)+0.34u)'}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 2520 360 0 1 {name=l88 lab=vdd}
 N 2520 390 2520 420 {lab=off}
 N 2520 420 2520 450 {lab=off}
 C {devices/lab_pin.sym} 2520 420 0 1 {name=l89 lab=off}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 480 0 0 {name=MN15 l=0.13u w='max(0.6u,0.3u*units)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 480 0 0 {name=MN15 l=0.13u w='max(1.2u,0.3u*units)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as='max(0.6u,0.3u*units)*0.34u' ad='max(0.6u,0.3u*units)*0.34u' ps='2*(max(0.6u,0.3u*units)+0.34u)' pd='2*(max(0.6u,0.3u*units)+0.34u)'}
+as='max(1.2u,0.3u*units)*0.34u' ad='max(1.2u,0.3u*units)*0.34u' ps='2*(max(1.2u,0.3u*units)+0.34u)' pd='2*(max(1.2u,0.3u*units)+0.34u)'}
 C {devices/lab_pin.sym} 2520 480 0 1 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 2520 510 0 1 {name=l91 lab=vss}
 N 2480 360 2460 360 {lab=off_mid}
@@ -291,4 +291,6 @@ N 2460 420 2460 480 {lab=off_mid}
 N 2460 480 2480 480 {lab=off_mid}
 C {devices/lab_pin.sym} 2460 420 0 0 {name=l92 lab=off_mid}
 T {Light load, the PMOS and short
-switches of the feedback banks} 2540 300 0 0 0.2 0.2 {layer=8}
+switches of the feedback banks.
+1.2 um at least, so the off edge of
+the small groups leads their on edge} 2540 300 0 0 0.2 0.2 {layer=8}

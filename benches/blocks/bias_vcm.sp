@@ -104,7 +104,10 @@ let margin_m2_mv  = 1000*(v(xbias.nmos_gate) - v(xbias.nmos_drain0) - @n.xbias.x
 let margin_m9_mv  = 1000*(v(vdd) - v(xbias.pmos_drain0) - @n.xbias.xm9.nsg13_lv_pmos[vdss])
 let margin_m10_mv = 1000*(v(xbias.pmos_drain0) - v(xbias.pmos_gate) - @n.xbias.xm10.nsg13_lv_pmos[vdss])
 let margin_m15_mv = 1000*(v(xbias.pmos_cascode) - @n.xbias.xm15.nsg13_lv_nmos[vdss])
-let margin_sink_mv = 1000*(v(vcm) - @n.xvcm.xm4.nsg13_lv_nmos[vdss])
+
+* vcm followers, source and sink
+let margin_vcm_source_mv = 1000*(v(vdd) - v(vcm) - @n.xvcm.xm3.nsg13_lv_nmos[vdss])
+let margin_vcm_sink_mv   = 1000*(v(vcm) - @n.xvcm.xm4.nsg13_lv_pmos[vdss])
 
 echo "margin_m3_mv = $&margin_m3_mv"
 echo "margin_m4_mv = $&margin_m4_mv"
@@ -121,7 +124,8 @@ echo "margin_m2_mv = $&margin_m2_mv"
 echo "margin_m9_mv = $&margin_m9_mv"
 echo "margin_m10_mv = $&margin_m10_mv"
 echo "margin_m15_mv = $&margin_m15_mv"
-echo "margin_sink_mv = $&margin_sink_mv"
+echo "margin_vcm_source_mv = $&margin_vcm_source_mv"
+echo "margin_vcm_sink_mv = $&margin_vcm_sink_mv"
 
 * ----------------------------------------------------------------------------
 * Start-up from the supply ramp

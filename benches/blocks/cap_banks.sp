@@ -15,11 +15,10 @@ Addaf biquad 2 capacitor banks driven by range_trim_driver
 
 .include build/netlist/cap_bank_shunt.spice
 .include build/netlist/cap_bank_feedback.spice
-.include build/netlist/range_trim_driver.spice
+.include build/netlist/driver_group.spice
+.include spice/range_trim_driver.spice
 
-* At ss, -40 C a failed first Newton pass on the driver leaves every
-* stepping method failing after it, so the operating point skips that pass.
-.options method=gear reltol=1e-4 noopiter
+.options method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supply and pins

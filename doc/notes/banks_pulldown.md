@@ -37,7 +37,7 @@ Against the 1.5 mS of the three 2 kohm resistors at node X this is under 0.8 %, 
 
 ## 4. Operating point
 
-With the pull-down every plate has a DC path through a kit device, and rshunt is removed from the sign-off configuration and from benches/blocks/cap_banks.sp. The operating point at slow_cold still needs the solver option noopiter, for a reason in range_trim_driver that is unrelated to the plates (bench_operating_point.md). With it the ac, noise and startup benches and the bank's block bench converge at slow_cold by gmin stepping, and the plates read 0 V to within 1e-15 V.
+With the pull-down every plate has a DC path through a kit device, and rshunt is removed from the sign-off configuration and from benches/blocks/cap_banks.sp. The operating point at slow_cold then needed the solver option noopiter, for a reason in the first range_trim_driver that is unrelated to the plates (bench_operating_point.md); the loop-free driver has since removed that option (operating_point_cost.md). The ac, noise and startup benches and the bank's block bench converge at slow_cold by gmin stepping, and the plates read 0 V to within 1e-15 V.
 
 ## Source of figures
 

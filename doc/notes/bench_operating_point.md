@@ -34,6 +34,10 @@ The table lists how the operating points of each run were reached at slow_cold w
 
 Mismatch samples 11 and 12 of the offset bench fail gmin stepping from the start and fall back to a transient operating point, which succeeds. Sample 11 is the reverse of the driver's case: without noopiter its gmin stepping after the failed first pass converges (with rshunt=1e12), and a finer gmin stepping (gminfactor=3) converges it with noopiter as well, at an offset of 3.528 mV against 3.530 mV from the fallback. The offset is a DC figure, so the fallback does not move it. The finer stepping was not kept because it fails the first operating point of the ac search and sample 12. A change to range_trim_driver that lets its first Newton pass converge would remove the need for noopiter and with it these fallbacks.
 
+## 5. Later change
+
+The driver was redrawn without a loop and vcm_buffer was made to sink as well as source (operating_point_cost.md). noopiter has left the sign-off options and benches/blocks/cap_banks.sp, and every operating point, including offset samples 11 and 12 at slow_cold, now converges by dynamic gmin stepping with no transient fallback. Sections 2 to 4 describe the first cut.
+
 ## Source of figures
 
 Every figure in this note comes from the schematic netlists of the banks, driver and bias cells with the extracted amplifier. The failures before the fix come from the ac bench at slow_cold (signoff sim signoff/addaf.toml ac --corner slow_cold). The solver trials come from operating-point decks cut from those runs (the decks of the ac bench and of offset samples 2, 11 and 12, with the .control part replaced by a single op), from the driver alone and from one group of it, which are not kept in the repository. The table of section 3 comes from the bench runs named there, at slow_cold.

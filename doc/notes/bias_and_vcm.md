@@ -24,44 +24,16 @@ The ports are listed below in subcircuit order.
 
 The `ibias` pin sits at 0.42 V to 0.57 V across the corners (one VGS plus the R1 drop). At slow_cold this leaves 0.51 V across the reference source.
 
-The devices are sized as follows. Every finger is 10 um wide.
-
-| Devices             | Role                        | W/L (um) | ng | Reason |
-|---------------------|-----------------------------|----------|----|--------|
-| M1, M3, M5, M7, M15 | NMOS mirror                 | 10/2     | 1  | VDSAT at 125 C low enough for the sink stack at 1.08 V |
-| M2                  | NMOS reference cascode      | 120/1    | 12 | runs linear at hot corners, and twice the width keeps its VGS near that of the copy cascodes |
-| M4, M6, M8          | NMOS cascode                | 60/1     | 6  | wide for low VDSAT |
-| M9, M11, M13        | PMOS mirror                 | 20/2     | 2  | VSG large enough to hold M10 near saturation at ff 125 C |
-| M10, M12, M14, M16  | PMOS cascode and its replica | 80/1    | 8  | wide for low VDSAT and low VSG |
-| R1                  | rppd, NMOS cascode bias     | 1/28     |    | sets the NMOS mirror VDS |
-| R2                  | rppd, PMOS cascode bias     | 1/60     |    | sets the PMOS mirror VSD |
-
-The lengths and R1, R2 were chosen with design-time sweeps of the cell at every corner and crossing, taking the smallest margin of the sinks and sources as the figure to maximise. The reasons behind the change from the earlier self-biased PMOS side are given in bias_mirror_headroom.md.
-
-### 1.2 vcm_buffer
-
-The common-mode reference is a symmetric string from vdd to vss: R1, the diode-connected replica M1, the tap, R2 and the diode-connected M2. The source follower M3 has its gate on the replica gate and runs at the replica current density, because its sink M4 mirrors the string current off M2 in the same 3:1 ratio. vcm therefore sits at the tap. C1 (cap_cmim, 2.0 pF at typical) decouples vcm to vss. The output drives only gates and needs no DC current.
-
-M1 and M3 have their source at about vdd/2 and their body at vss. In the SG13G2 models this body effect raises their VGS by 58 mV to 66 mV, which with matched diodes puts the tap 27 mV to 32 mV below vdd/2. M2 and M4 are therefore drawn at about half the width of M1 and M3, so that M2 runs at twice the current density and its VGS rises by a similar amount. The fix and its residual temperature dependence are described in bias_vcm_body_effect.md.
-
-The ports are listed below in subcircuit order.
-
-| Port | Direction | Function |
-|------|-----------|----------|
-| vdd  | supply    | 1.08 V to 1.32 V |
-| vss  | supply    | ground |
-| vcm  | output    | vdd/2 for the CMFB pairs and the input source |
-
 The devices are sized as follows.
 
-| Device | Role                 | Size (um)       | ng |
-|--------|----------------------|-----------------|----|
-| R1, R2 | rppd string resistor | 1/23 (6.0 kohm) |    |
-| M1     | replica diode        | 10/1            | 2  |
-| M2     | lower diode          | 5.2/1           | 1  |
-| M3     | follower             | 30/1            | 6  |
-| M4     | follower sink        | 15.6/1          | 3  |
-| C1     | cap_cmim             | 36.5 x 36.5     |    |
+| Device | Role                          | Size (um)       | ng |
+|--------|-------------------------------|-----------------|----|
+| R1, R2 | rppd string resistor          | 1/15 (3.9 kohm) |    |
+| M1     | NMOS diode, replica of M3     | 5/0.5           | 1  |
+| M2     | PMOS diode, replica of M4     | 25/0.5          | 5  |
+| M3     | NMOS follower, sources        | 15/0.5          | 3  |
+| M4     | PMOS follower, sinks          | 75/0.5          | 15 |
+| C1     | cap_cmim                      | 36.5 x 36.5     |    |
 
 ## 2 Results
 
@@ -85,17 +57,17 @@ The operating point and start-up results are listed below. The copy error is the
 
 | Corner                  | ibias (uA) | ibn1, ibn2 (uA) | ibp1, ibp2 (uA) | Copy error (%) | vcm - vdd/2 (mV) | Settling (us) |
 |-------------------------|-----------:|----------------:|----------------:|---------------:|-----------------:|--------------:|
-| tt                      | 20.07      | 19.97           | 19.97           | 0.17           | -2.0             | 0.99          |
-| slow_cold               | 20.05      | 19.88           | 19.88           | 0.61           | -8.4             | 0.98          |
-| slow_hot                | 20.06      | 19.96           | 19.97           | 0.20           | +3.0             | 0.98          |
-| fast_cold               | 20.09      | 20.02           | 20.04           | 0.18           | -4.5             | 0.99          |
-| fast_hot_low            | 20.07      | 20.24           | 20.25           | 1.26           | +8.6             | 0.98          |
-| slow_hot_fast_passives  | 20.06      | 19.91           | 19.92           | 0.44           | +4.2             | 0.98          |
-| fast_cold_slow_passives | 20.08      | 20.03           | 20.04           | 0.21           | -5.9             | 0.99          |
-| slow_cold_high          | 20.08      | 19.98           | 19.98           | 0.12           | -8.9             | 0.99          |
-| slow_cold_fast_passives | 20.05      | 19.87           | 19.88           | 0.64           | -7.7             | 0.98          |
+| tt                      | 20.07      | 19.97           | 19.97           | 0.17           |             +5.6 | 0.99          |
+| slow_cold               | 20.05      | 19.88           | 19.88           | 0.61           |             +8.8 | 0.98          |
+| slow_hot                | 20.06      | 19.96           | 19.97           | 0.20           |             +0.9 | 0.98          |
+| fast_cold               | 20.09      | 20.02           | 20.04           | 0.18           |             +2.6 | 0.99          |
+| fast_hot_low            | 20.07      | 20.24           | 20.25           | 1.26           |             -4.2 | 0.98          |
+| slow_hot_fast_passives  | 20.06      | 19.91           | 19.92           | 0.44           |             +0.1 | 0.98          |
+| fast_cold_slow_passives | 20.08      | 20.03           | 20.04           | 0.21           |             +3.1 | 0.99          |
+| slow_cold_high          | 20.08      | 19.98           | 19.98           | 0.12           |             +2.8 | 0.99          |
+| slow_cold_fast_passives | 20.05      | 19.87           | 19.88           | 0.64           |             +8.6 | 0.98          |
 
-The copies are within 1.3 % of 20 uA at every corner. vcm is within 9 mV of vdd/2, against a limit of 20 mV. It follows vdd/2 during the ramp, so it has settled when the ramp ends. With the output pin forced instead of loaded, a sink moves by 0.30 % to 0.37 % for 0.2 V on its pin (tt, slow_cold, slow_hot, and slow_hot_fast_passives) and a source by less than 0.03 % for 0.15 V.
+The copies are within 1.3 % of 20 uA at every corner. vcm is within 9 mV of vdd/2, against a limit of 20 mV, with the block unloaded. It follows vdd/2 during the ramp, so it has settled when the ramp ends. With the output pin forced instead of loaded, a sink moves by 0.30 % to 0.37 % for 0.2 V on its pin (tt, slow_cold, slow_hot, and slow_hot_fast_passives) and a source by less than 0.03 % for 0.15 V.
 
 ## 3 Saturation margins
 
@@ -115,19 +87,19 @@ The saturation margin is VDS minus the model VDSAT (`vdss` of the PSP instance),
 
 Every current source is saturated with at least 34 mV of margin. The smallest margins are those of the mirror transistors at slow_hot_fast_passives, where the low R1 and R2 meet the large VDSAT of hot devices, and of the sink cascodes at slow_hot, where the amplifier diode leaves 0.48 V on the `ibn` pins.
 
-The reference-branch devices, the cascode-bias sink M15 and the vcm_buffer sink M4 are listed below in mV.
+The reference-branch devices, the cascode-bias sink M15 and the two vcm_buffer followers (M3 sourcing, M4 sinking) are listed below in mV.
 
-| Corner                  | M1  | M2   | M9  | M10 | M15 | vcm_buffer M4 |
-|-------------------------|----:|-----:|----:|----:|----:|--------------:|
-| tt                      | 85  | -24  | 118 | 106 | 234 | 406           |
-| slow_cold               | 101 | 75   | 150 | 182 | 71  | 401           |
-| slow_hot                | 77  | -95  | 86  | 79  | 55  | 317           |
-| fast_cold               | 81  | 17   | 142 | 96  | 418 | 479           |
-| fast_hot_low            | 31  | -132 | 50  | 19  | 202 | 293           |
-| slow_hot_fast_passives  | 58  | -74  | 34  | 132 | 117 | 311           |
-| fast_cold_slow_passives | 106 | -8   | 197 | 40  | 354 | 486           |
-| slow_cold_high          | 101 | 75   | 185 | 148 | 271 | 498           |
-| slow_cold_fast_passives | 77  | 100  | 103 | 231 | 126 | 397           |
+| Corner                  | M1  | M2   | M9  | M10 | M15 | vcm_buffer M3, M4 |
+|-------------------------|----:|-----:|----:|----:|----:|------------------:|
+| tt                      | 85  | -24  | 118 | 106 | 234 |          430, 449 |
+| slow_cold               | 101 | 75   | 150 | 182 | 71  |          423, 443 |
+| slow_hot                | 77  | -95  | 86  | 79  | 55  |          346, 361 |
+| fast_cold               | 81  | 17   | 142 | 96  | 418 |          503, 514 |
+| fast_hot_low            | 31  | -132 | 50  | 19  | 202 |          322, 336 |
+| slow_hot_fast_passives  | 58  | -74  | 34  | 132 | 117 |          343, 357 |
+| fast_cold_slow_passives | 106 | -8   | 197 | 40  | 354 |          509, 520 |
+| slow_cold_high          | 101 | 75   | 185 | 148 | 271 |          527, 536 |
+| slow_cold_fast_passives | 77  | 100  | 103 | 231 | 126 |          421, 441 |
 
 The NMOS reference cascode M2 is the only device below VDSAT. In this reference branch the drain of M2 is the mirror gate, so VDS(M1) + VDS(M2) = VGS(M1), and both can be saturated only while VGS(M1) exceeds the sum of the two VDSAT. At fast_hot_low VGS(M1) is 0.28 V against VDSAT of 0.23 V for M1 and 0.16 V for M2. A narrower or longer mirror raises VGS but raises its VDSAT almost as much, and the sinks need the low VDSAT, so R1 is set for the sinks instead. M2 is drawn twice as wide as the copy cascodes, which brought the worst copy error in the design sweeps from 1.8 % to 1.0 % (at fast_hot_low) because it needs less VGS in the linear region.
 
@@ -138,19 +110,19 @@ The current drawn at tt is listed below. The bias_mirror figure includes the 20 
 | Cell        | Current at tt (uA) | Budget (uA) |
 |-------------|-------------------:|------------:|
 | bias_mirror | 141.1              | 150         |
-| vcm_buffer  | 125.2              | 200         |
-| Both        | 266.4              | 350         |
+| vcm_buffer  | 135.8              | 200         |
+| Both        | 276.9              | 350         |
 
-The vcm_buffer current follows the string current, which depends on vdd - 2 VGS. It falls to 66 uA at slow_cold and rises to 185 uA at fast_cold. The bias_mirror current stays within 139 uA to 143 uA.
+The vcm_buffer current follows the string current, which depends on vdd - VGS(M1) - VSG(M2). It falls to 54 uA at slow_cold and rises to 213 uA at fast_cold, 7 % over the budget that holds at tt. The bias_mirror current stays within 139 uA to 143 uA.
 
-The filter-level rows were run once on this cell. `signoff sim signoff/addaf.toml power --corner tt` gave vcm_error 1.1 mV (met) and 16.9 mW (met), and `signoff sim signoff/addaf.toml startup --corner slow_cold` gave 2.0 us start-up (met) and -25.3 mV common-mode error (met).
+In the whole filter, where the input network returns its common-mode current into vcm, `signoff sim signoff/addaf.toml power --corner CORNER` gave vcm_error +7.0 mV at tt, +5.2 mV at slow_cold, +2.2 mV at slow_hot and +4.3 mV at fast_cold (limit 20 mV), and 16.98 mW at tt. At a range change the function bench at tt shows a 30 mV common-mode kick at the outputs that is back within 5 mV after 1 ns and peaks again at -4.6 mV after 9.5 ns, where the first buffer took 21.5 ns to settle within 5 mV.
 
 ## 5 Limitations
 
 The NMOS reference cascode M2 runs below VDSAT at tt and at every hot corner, for the reason given in section 3. The copies remain within 1.3 %.
 
-The following checks were not run: mismatch (Monte Carlo) on the copies and on vcm, the vcm disturbance when the CMFB pairs switch on a range change, noise on vcm and on the bias outputs, supply ramps slower than 1 us, and the filter-level benches at corners other than the two named in section 4.
+The following checks were not run: mismatch (Monte Carlo) on the copies and on vcm, noise on vcm and on the bias outputs, supply ramps slower than 1 us, and the filter-level benches at corners other than the two named in section 4.
 
 ## Source of figures
 
-Every figure in this note comes from the schematic netlists, with no layout. The tables of sections 2 and 3 were made by benches/blocks/bias_vcm.sp run with scripts/run_block_bench.sh at the nine corners listed in section 2. The output-resistance figures came from a design-time deck of bias_mirror alone with the output pins forced, not kept in the repository. The filter-level figures of section 4 came from the power bench at tt and the startup bench at slow_cold. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.
+The block figures in this note come from the schematic netlists, with no layout. The tables of sections 2 and 3 were made by benches/blocks/bias_vcm.sp run with scripts/run_block_bench.sh at the nine corners listed in section 2. The output-resistance figures came from a design-time deck of bias_mirror alone with the output pins forced, not kept in the repository. The filter-level figures of section 4 came from the power bench at the four corners and the function bench at tt (its function_wave.dat record), with the extracted amplifier and the present vcm_buffer. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

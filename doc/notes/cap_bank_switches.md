@@ -6,7 +6,9 @@ Each MFB biquad side contains one shunt bank (C1, node X to vss) and one feedbac
 
 In cap_bank_shunt every switched group is an NMOS of minimum length from its plate to vss, with the drain (inner diffusion) on the plate. An off plate is held at 0 V by an always-on rhigh pull-down of 1.1 Mohm (banks_pulldown.md). In cap_bank_feedback the bottom plate (c1) of every unit is on out. A switched unit ends on a free plate that is connected to vg by an NMOS of L = 0.4 um (gate on_x, drain on vg), helped by a small PMOS (gate off_x, body vdd). A small NMOS (gate off_x) shorts the plate of an off unit to out. The vdd port of cap_bank_shunt is kept for the port order but is not connected.
 
-range_trim_driver decodes on_a[i] = trim[i], on_bb = range_sel and on_b[i] = range_sel AND trim[i]. Every group has a cross-coupled NOR pair, so off_x rises only after on_x has fallen and on_x rises only after off_x has fallen. The feedback into each NOR is taken from the buffered output, so the gap includes the full load edge. The driver is static CMOS with no static current.
+range_trim_driver decodes on_a[i] = trim[i], on_bb = range_sel and on_b[i] = range_sel AND trim[i]. It is nine instances of one cell, driver_group, whose size parameter units scales the on buffer with the group's switch width. The cell has no loop. A NAND of its two inputs gives enable_b, and an inverter chain of L = 0.5 um devices gives a late copy of it. The on output is driven from NOR(enable_b, late_b), so it rises only after the late copy has risen too, and the off output from NOR(enable, late), so it rises only after both copies have fallen. Each edge of the input therefore turns the conducting side off at once and the other side on one chain delay later, which is the break-before-make gap. Two inverters buffer each output. The driver is static CMOS with no static current.
+
+The first driver held its gap with a cross-coupled NOR pair in each group, fed back from the buffered outputs. Those latches made the whole filter's operating point fall back to source stepping (operating_point_cost.md), so the gap is now set by the chain alone and is checked at every corner by the own row driver_gap.
 
 ## 2. Instantiation
 
@@ -79,14 +81,27 @@ For biquad 1 at tt the same bench gives C1 = 6.59 pF and C2 = 2.452 pF at code 7
 
 ## 7. Driver timing
 
-The break-before-make gap is the time from the falling output crossing 10 % of vdd to the rising output crossing 10 %, with the load of both biquads and both sides on every output.
+The break-before-make gap is the time from the falling output crossing 10 % of vdd to the rising output crossing 10 %, with the load of both biquads and both sides on every output. The block bench gives the gaps of groups bb and a3 and the 10 % to 90 % rise of on_bb, here for the loop-free driver against the first driver with its cross-coupled NOR pairs.
 
-| corner | bb make | bb break | a3 make | a3 break | on_bb rise 10-90 % |
-|---|---|---|---|---|---|
-| tt | 112 ps | 140 ps | 127 ps | 92 ps | 173 ps |
-| slow_cold | 189 ps | 256 ps | 209 ps | 174 ps | 200 ps |
-| slow_hot | 176 ps | 230 ps | 199 ps | 154 ps | 248 ps |
-| fast_cold | 72 ps | 86 ps | 81 ps | 54 ps | 127 ps |
+| corner | bb make | bb break | a3 make | a3 break | on_bb rise 10-90 % | first driver: bb make, break, a3 make, break, on_bb rise |
+|---|---|---|---|---|---|---|
+| tt | 376 ps | 676 ps | 398 ps | 532 ps | 178 ps | 112, 140, 127, 92, 173 ps |
+| slow_cold | 392 ps | 839 ps | 443 ps | 623 ps | 207 ps | 189, 256, 209, 174, 200 ps |
+| slow_hot | 636 ps | 1087 ps | 653 ps | 854 ps | 257 ps | 176, 230, 199, 154, 248 ps |
+| fast_cold | 250 ps | 446 ps | 265 ps | 351 ps | 130 ps | 72, 86, 81, 54, 127 ps |
+
+The driver bench (benches/driver.sp, own row driver_gap) switches every input at once with all nine groups loaded by the eight banks and 50 fF of wire each, and prints the smallest gap of any group on either edge, with the delay from the input to the on output of group bb.
+
+| corner | smallest gap | group and edge | on_bb delay |
+|---|---|---|---|
+| tt | 271 ps | a2 and b2, make | 0.90 ns |
+| slow_cold | 264 ps | a2 and b2, make | 1.18 ns |
+| slow_hot | 438 ps | a2 and b2, make | 1.43 ns |
+| fast_cold | 177 ps | a2 and b2, make | 0.62 ns |
+| ff, 1.08 V, 125 C | 351 ps | a2 and b2, make | 1.05 ns |
+| ss, 1.32 V, -40 C | 208 ps | a2 and b2, make | 0.80 ns |
+
+The first cut of driver_group gave the off output stage of the groups of one and two units the same 0.6 um NMOS as the group of four, so their off edge was as slow as that group's while their small on stage was fast. The make gap of group a1 was then 14 ps at slow_cold. The off stage now has at least 1.2 um, and the smallest make gap at slow_cold rose to 264 ps. The make edge is the tighter one in every group, because the off side falls through two buffers after the NAND while the on side waits for the chain.
 
 In the feedback bank the on switch stops conducting once on_x falls below about vcm + Vth, and the short switch starts only above the same level, so the margin seen by the switches is larger than the logic gap.
 
@@ -96,4 +111,4 @@ The figures above come from benches/blocks/cap_banks.sp at tt, slow_cold, slow_h
 
 ## Source of figures
 
-Every figure in this note comes from the schematic netlists, with no layout. They were made by benches/blocks/cap_banks.sp with the first-cut biquad 2 units at the four corners and at ff, 1.08 V, 125 C, and the same deck with the biquad 1 units at tt and slow_cold. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.
+Every figure in this note comes from the schematic netlists, with no layout. Sections 3 to 6 were made by benches/blocks/cap_banks.sp with the first-cut biquad 2 units at the four corners and at ff, 1.08 V, 125 C, and the same deck with the biquad 1 units at tt and slow_cold. The first table of section 7 comes from the same block deck on the loop-free driver (`scripts/run_block_bench.sh benches/blocks/cap_banks.sp CORNER`), its first-driver column from the first cut, and the second table from `signoff sim signoff/addaf.toml driver --corner CORNER`, with `--at temp=125 --at vdd=1.08` on fast_cold and `--at vdd=1.32` on slow_cold for the two crossings. The filter-level figures in the README were made later, on the committed design, and supersede any that differ.

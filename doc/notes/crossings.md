@@ -39,9 +39,9 @@ benches/blocks/bias_vcm.sp loads bias_mirror with the amplifier's bias diodes an
 | Figure | fast_hot_low | slow_hot_fast_passives | fast_cold_slow_passives | slow_cold_high |
 |---|---|---|---|---|
 | Worst copy error (%) | 1.26 | 0.44 | 0.21 | 0.13 |
-| vcm minus vdd/2 (mV) | +8.6 | +4.2 | -5.9 | -8.9 |
+| vcm minus vdd/2 (mV) | -4.2 | +0.1 | +3.1 | +2.8 |
 | vcm settling after the ramp (us) | 0.98 | 0.98 | 0.99 | 0.99 |
-| Current drawn (uA) | 279 | 237 | 303 | 259 |
+| Current drawn (uA) | 308 | 243 | 329 | 263 |
 | Smallest margin of the other devices (mV), device | 19, M10 | 34, M9 | 40, M10 | 91, M3 |
 | Reference cascode M2 against VDSAT (mV) | -132 | -74 | -8 | +75 |
 
@@ -49,7 +49,7 @@ Every device of bias_mirror except M2 is saturated at every crossing. The refere
 
 ## 4. Capacitor Banks and Driver
 
-benches/blocks/cap_banks.sp measures the banks of biquad 2 driven by range_trim_driver. Its figures are listed below with tt for reference. C1 and C2 are the bank capacitances at the cutoff of each range at code 7, and the off-group resistance is the parallel resistance that the off groups of the shunt bank put on node X at 1 MHz (range 0, code 0).
+benches/blocks/cap_banks.sp measures the banks of biquad 2 driven by range_trim_driver, here the loop-free driver of driver_group cells and the class-AB vcm_buffer. Its figures are listed below with tt for reference. C1 and C2 are the bank capacitances at the cutoff of each range at code 7, and the off-group resistance is the parallel resistance that the off groups of the shunt bank put on node X at 1 MHz (range 0, code 0).
 
 | Figure | tt | fast_hot_low | slow_hot_fast_passives | fast_cold_slow_passives | slow_cold_high |
 |---|---|---|---|---|---|
@@ -60,8 +60,8 @@ benches/blocks/cap_banks.sp measures the banks of biquad 2 driven by range_trim_
 | Switch load on the virtual ground, 10 MHz range, code 15 (fF) | 1515 | 1542 | 1396 | 1634 | 1502 |
 | Ron of the bb shunt switch (ohm) | 3.1 | 4.2 | 4.6 | 2.5 | 2.5 |
 | Ron of the bb feedback switch (ohm) | 66 | 83 | 131 | 36 | 57 |
-| Break before make, bb group, make and break gaps (ps) | 112, 140 | 101, 122 | 176, 230 | 72, 86 | 111, 144 |
-| Break before make, a3 group, make and break gaps (ps) | 127, 92 | 115, 73 | 199, 154 | 81, 54 | 125, 96 |
+| Break before make, bb group, make and break gaps (ps) | 376, 676 | 508, 813 | 636, 1087 | 250, 446 | 305, 560 |
+| Break before make, a3 group, make and break gaps (ps) | 398, 532 | 508, 654 | 653, 854 | 265, 351 | 328, 429 |
 | Off-group resistance at node X (kohm) | 126 | 21 | 72 | 184 | 186 |
 
 The break-before-make gaps stay positive at every crossing. The off groups' resistance falls to 21 kohm at fast_hot_low, where the off switches leak. The filter run of section 5 shows its effect on the response there.

@@ -2,13 +2,13 @@
 
 ## 1. Operating point cost
 
-Every analysis of the whole filter starts from an operating point. With the solver options of the sign-off (gear, reltol 1e-4, noopiter) the operating point at tt fails dynamic and true gmin stepping and converges by source stepping in about 2,600 iterations, 21 s to 26 s of a 5,594-equation circuit, while a 200-point AC takes about 5 s. The plain decks pay this once for every code they alter, so the first form of the model bench, which reused the trim search of the ac bench (32 AC runs), took about 10 minutes at one corner.
+Every analysis of the whole filter starts from an operating point. With the solver options of the sign-off (gear, reltol 1e-4, noopiter) the operating point at tt fails dynamic and true gmin stepping and converges by source stepping in about 2,600 iterations, 21 s to 26 s of a 5,594-equation circuit, while a 200-point AC takes about 5 s. The plain decks pay this once for every code they alter, so the first form of the model bench, which reused the trim search of the ac bench (32 AC runs), took about 10 minutes at one corner. Since the loop-free driver and the class-AB vcm_buffer the point takes 4 s to 8 s by dynamic gmin stepping (operating_point_cost.md), and the nodeset still saves that time on each of the bench's analyses.
 
-Fix: the model bench solves the operating point once at code 7 in the 20 MHz range, prints every node, and gives the later decks these values as a nodeset with `.option noopiter=0`. Newton then converges in 4 iterations (0.26 s). The search for the swept code starts at the logic's code and its two neighbours and widens by one code only while the evaluated codes do not bracket the target, which gives the code of the full sweep because the cutoff falls as the code rises.
+Fix: the model bench solves the operating point once at code 7 in the 20 MHz range, prints every node, and gives the later decks these values as a nodeset. Newton then converges in 4 iterations (0.26 s). The search for the swept code starts at the logic's code and its two neighbours and widens by one code only while the evaluated codes do not bracket the target, which gives the code of the full sweep because the cutoff falls as the code rises.
 
 ## 2. Driver levels in the nodeset
 
-A nodeset taken at code 7 made Newton fail at other codes, both with the driver's nodes in it and without them. range_trim_driver swings rail to rail with the code, and its cross-coupled NOR pairs do not leave a state held at the levels of another code, nor start cleanly from zero.
+A nodeset taken at code 7 made Newton fail at other codes, both with the driver's nodes in it and without them. range_trim_driver swings rail to rail with the code, and Newton does not carry its gate chains from the levels of another code to its own, because the kit's OSDI transistors give no step limiting. The first driver's cross-coupled NOR pairs made this worse, and the loop-free driver still needs its own levels.
 
 Fix: the bench solves range_trim_driver alone (a small circuit) at each range and code, and each deck at one state takes the filter's nodes from the code-7 point and the driver's nodes from its own code. One deck is run for each state. No gmin stepping was needed at any corner after this change.
 
