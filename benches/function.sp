@@ -16,15 +16,15 @@ set finish = 20
 set num_threads=1
 
 * Both ranges run at the code picked for the 20 MHz range
-alter @vrange[pwl] = [ 0 $&supply 1.5u $&supply 1.5002u 0 ]
+alter @vrange[pwl] = [ 0 $&supply 1u $&supply 1.0002u 0 ]
 alter @vsigp[sin] = [ 0 0.15 15meg ]
 alter @vsign[sin] = [ 0 -0.15 15meg ]
 
-tran 0.5n 3u
+tran 0.5n 2u 0 1n
 let vout = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2
-meas tran before rms vout from=1u to=1.5u
-meas tran after rms vout from=2.5u to=3u
+meas tran before rms vout from=0.5u to=1u
+meas tran after rms vout from=1.5u to=2u
 let range_step_db = 20*log10(after/before)
 let code20 = $code20
 print code20 range_step_db

@@ -12,7 +12,7 @@ alterparam tramp = 1u
 reset
 
 * All nodes start at 0 V, as at power-up
-tran 5n 10u uic
+tran 5n 6u uic
 let ocm1 = (v(xdut.midp) + v(xdut.midn))/2
 let ocm2 = (v(outp) + v(outn))/2
 let vhalf = v(vdd)/2

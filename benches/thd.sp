@@ -24,8 +24,8 @@ alter @vsigp[sin] = [ 0 $&drive 2meg ]
 let drive = -drive
 alter @vsign[sin] = [ 0 $&drive 2meg ]
 
-* Four periods to settle, four to analyse
-tran 0.5n 4u 0 0.5n
+* Two periods to settle, four to analyse
+tran 1n 3u 0 1n
 let vout = v(outp) - v(outn)
 linearize vout
 echo "code10 = $code10"
