@@ -1,7 +1,7 @@
 # ============================================================================
 # Makefile  Netlists, measurement tests, simulation and sign-off
 # ============================================================================
-CELLS    := mnmc_amp amp_bias_filter bias_mirror vcm_buffer cap_bank_shunt cap_bank_feedback driver_group
+CELLS    := mnmc_amp amp_bias_filter bias_mirror vcm_buffer cap_bank_shunt cap_bank_feedback driver_group rc_replica cal_comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/addaf.toml
 AMP      := signoff/amp.toml
@@ -50,9 +50,12 @@ test: netlists layout rules unit
 # ----------------------------------------------------------------------------
 # Typical run and plots
 # ----------------------------------------------------------------------------
+# Both benches at once, each printing when it ends
 sim: netlists layout
-	signoff sim $(CONFIG) ac --corner tt
-	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) noise --corner tt > build/sim_noise.log 2>&1 & noise=$$!; \
+	signoff sim $(CONFIG) ac --corner tt; ac=$$?; \
+	wait $$noise; noise_status=$$?; cat build/sim_noise.log; \
+	test $$ac -eq 0 && test $$noise_status -eq 0
 
 plot: netlists layout
 	signoff sim $(CONFIG) ac --corner tt

@@ -360,7 +360,7 @@ def main():
     shutil.copy(os.path.join(settings["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
                 os.path.join(folder, ".spiceinit"))
 
-    # Codes of the calibration logic, here and at -40 C
+    # Codes of the calibration logic on an ideal replica RC, here and at -40 C
     ratio = replica_ratio(folder, settings, settings["SIGNOFF_TEMP"], "replica")
     cold_ratio = replica_ratio(folder, settings, COLD, "replica_cold")
     calibrated = logic_code(folder, ratio)
@@ -380,16 +380,16 @@ def main():
     print(f"extracted = {1 if values['netlist'] == 'extracted' else 0}")
     print(f"replica_ratio = {ratio:.5f}")
     print(f"replica_ratio_cold = {cold_ratio:.5f}")
-    print(f"calibrated_code = {calibrated}")
-    print(f"cold_code = {cold}")
+    print(f"ideal_replica_code = {calibrated}")
+    print(f"ideal_replica_cold_code = {cold}")
     for band in RANGES:
         transistor = cutoffs[(band, swept[band])]
         print(f"code{band} = {swept[band]}")
         print(f"transistor_fc{band}_mhz = {transistor / 1e6:.5f}")
         print(f"model_fc{band}_mhz = {model[f'fc{band}_hz'] / 1e6:.5f}")
         print(f"fc{band}_err_pct = {100 * (model[f'fc{band}_hz'] / transistor - 1):.4f}")
-        print(f"fc{band}_calibrated_err_pct = {100 * (cutoffs[(band, calibrated)] / TARGET[band] - 1):.4f}")
-        print(f"fc{band}_cold_code_err_pct = {100 * (cutoffs[(band, cold)] / TARGET[band] - 1):.4f}")
+        print(f"fc{band}_ideal_replica_err_pct = {100 * (cutoffs[(band, calibrated)] / TARGET[band] - 1):.4f}")
+        print(f"fc{band}_ideal_replica_cold_err_pct = {100 * (cutoffs[(band, cold)] / TARGET[band] - 1):.4f}")
     print(f"noise_uvrms = {transistor_noise_uvrms(folder):.3f}")
     print(f"model_noise_uvrms = {model['noise_uvrms']:.3f}")
     print(f"offset_mv = {1e3 * echoed(output, 'offset_v', 'sections'):.4f}")
