@@ -146,9 +146,8 @@ following table gives each finding with its fix and coverage.
        slow_cold operating point needed the simulator option rshunt.
      - Medium
      - An always-on rhigh pull-down of about 1 Mohm on every off plate,
-       and rshunt removed. The solver option noopiter remains for a first
-       Newton pass that fails on range_trim_driver at ss, -40 C (listed in
-       signoff/pending).
+       and rshunt removed. The solver option noopiter, kept for a while
+       for the first driver's latches, left with finding 19.
      - Every row at slow_cold without rshunt, the function bench's range
        change.
    * - 14
@@ -157,10 +156,12 @@ following table gives each finding with its fix and coverage.
      - High
      - Replica fixed part of 16.5 units, N for the nominal RC, no offset.
      - Own rows cutoff_calibrated_10m and cutoff_calibrated_20m
-       (model.fc10_calibrated_err_pct, model.fc20_calibrated_err_pct,
-       within 5 %) from a transistor AC at the code that rc_calibration
-       picks from the replica RC of each corner, and the nearest-code
-       check of calibration_bench over RC ratios of 0.75 to 1.41.
+       (calibration.fc10_calibrated_err_pct,
+       calibration.fc20_calibrated_err_pct, within 5 %) from a transistor
+       AC at the code that rc_calibration picks, co-simulated on the
+       transistor replica and comparator at each corner, and the
+       nearest-code check of calibration_bench over RC ratios of 0.75 to
+       1.41.
    * - 15
      - Driving the replica from trim makes every trial measure the held
        code, and driving the filter from the trials steps its cutoff.
@@ -196,7 +197,97 @@ following table gives each finding with its fix and coverage.
        at tt.
      - Own rows shape_10m and shape_20m.
 
-3. Earlier cases
+3. Review of the drawn amplifier, the model and the logic
+---------------------------------------------------------
+
+The drawn amplifier, the model, the calibration logic and the plan of the
+later steps were reviewed again. The following table gives each finding
+with its fix and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Each whole-filter operating point took 21 s to 45 s by source
+       stepping, so CI took 63 minutes and two offset samples fell back to
+       a transient operating point.
+     - High
+     - vcm_buffer made a class-AB follower that sinks the input network's
+       common-mode current, range_trim_driver redrawn as nine loop-free
+       driver_group cells, noopiter removed, trim searches that stop once
+       the target is bracketed (doc/notes/operating_point_cost.md).
+     - Every operating point of the CI run converging with no transient
+       fallback, own row driver_gap (driver.gap_ps) at every corner, and
+       the CI and bench wall times in the README.
+   * - 20
+     - The calibration was proven only against a behavioural replica with
+       an ideal comparator.
+     - High
+     - rc_replica and cal_comparator drawn as transistors, the search
+       co-simulated with rc_calibration in Icarus.
+     - Own rows cutoff_calibrated_10m and cutoff_calibrated_20m
+       (calibration.fc10_calibrated_err_pct,
+       calibration.fc20_calibrated_err_pct, within 5 %) at every corner.
+   * - 21
+     - The drift claims (zero codes from -40 C to 125 C, one code for both
+       ranges) held at the four corners only.
+     - Medium
+     - The drift is printed at the corners and the crossings, and the
+       datasheet states when the radar must recalibrate.
+     - calibration.code_cold and the drift errors of the calibration
+       bench at every corner, the crossings in doc/notes/crossings.md.
+   * - 22
+     - The model has no distortion, no offset and too little noise.
+     - Medium
+     - Section 17 of the plan. Not built yet.
+     - Not built yet.
+   * - 23
+     - A replica bank copied with its pull-downs charges its off groups
+       partly, and the search ends 3 to 5 codes low.
+     - High
+     - No pull-down in rc_replica. An off group's bottom plate is tied to
+       the replica node.
+     - The transistor search of the calibration bench at every corner.
+   * - 24
+     - Timing the replica for code 7 and from the comparator's decision
+       edge moves every threshold 3 % late.
+     - High
+     - 24 units timed to the instant that the logic samples, one clock
+       before the synchronizer's edge.
+     - Row calibration_rounding (calibration.rounding_ok) with the replica
+       0.04 code either side of a half-way point.
+   * - 25
+     - The budget summed to 5.1 %, and a die at a rounding boundary is not
+       among the four corners.
+     - High
+     - The budget of 4.8 % with R_rep centred, 1 mV comparator sigma and
+       the real sampling instant, and a margin bench over a global RC
+       shift of half a step with the threshold moved by 3 mV.
+     - Own rows calibration_margin (calibration_margin.margin_err_pct,
+       within 5 %) at every corner and comparator_offset (three sigma of
+       30 samples at tt within 3 mV).
+   * - 26
+     - A resistor-ratio row cannot fail on an extraction of capacitance
+       only.
+     - Medium
+     - Section 16 of the plan. Not built yet.
+     - Not built yet.
+   * - 27
+     - A co-simulated cutoff_calibrated_20m would make the biquad 2 fault
+       rerun the costliest bench at every corner.
+     - Medium
+     - The biquad 2 fault is judged by cutoff_20m again. The replica and
+       comparator run in a deck of their own, with the filter's AC only at
+       the picked code.
+     - The CI wall time in the README.
+
+4. Earlier cases
 ----------------
 
 Two cases raised against the plan before the first cut are kept below with
@@ -227,6 +318,6 @@ their outcome.
      - rc_calibration restarts on each cal_req and loads trim on
        cal_apply in a gap between chirps. The cutoffs are checked at each
        corner with the code that the logic picks.
-     - Own rows cutoff_calibrated_10m and cutoff_calibrated_20m. The model
-       bench also prints the cutoffs at the code picked at -40 C and held
-       at the corner's temperature (model.fc20_cold_code_err_pct).
+     - Own rows cutoff_calibrated_10m and cutoff_calibrated_20m. The
+       calibration bench also prints the cutoffs at 125 C with the code
+       picked at -40 C held (calibration.fc20_drift_err_pct), finding 21.

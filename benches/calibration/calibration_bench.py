@@ -210,15 +210,15 @@ def rounding_cases(folder, settings, logic):
     replica's own ideal code.
     """
     # The ideal code comes from an ideal threshold with the comparator
-    # tracking, so the searches also judge its clocked offset and aperture.
-    ends = crossings(folder, settings, "rounding_slope", [(0, 0.0), (15, 0.0)], clocked=False)
+    # clocked as in a search, so its load on the ramp is the search's, and
+    # the searches judge its offset and aperture.
+    ends = crossings(folder, settings, "rounding_slope", [(0, 0.0), (15, 0.0)])
     times = {0: ends[0][0.0], 15: ends[1][0.0]}
     code, unit_time = ideal_code(times)
     below = min(math.floor(code - ROUNDING_MARGIN - 0.5), 14)
     while below >= 0:
         upper = below + 1
-        bare, probed = crossings(folder, settings, f"rounding_c{upper:02d}", [(upper, 0.0), (upper, PROBE_F)],
-                                 clocked=False)
+        bare, probed = crossings(folder, settings, f"rounding_c{upper:02d}", [(upper, 0.0), (upper, PROBE_F)])
         per_farad = (probed[0.0] - bare[0.0]) / PROBE_F
         if per_farad <= 0:
             raise MeasurementError(f"rounding_c{upper:02d}: a capacitor on the ramp did not delay the crossing")

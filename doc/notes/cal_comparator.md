@@ -91,7 +91,7 @@ Two side results follow from them. Wider PMOS latch devices add capacitance to t
 
 ## 5. Measured figures
 
-benches/comparator_offset.sp drives the comparator from the replica's own impedances. inp is a 144 kohm resistor (R_rep at tt) onto 13.8 pF (C_rep at code 7), whose far end is ramped at 2.4 mV/us, which moves inp by 0.048 mV per clock. inp starts in its steady lag 9 mV below the threshold and ends 9 mV above it after 7.5 us. inn comes from 0.632 vdd through the divider's Thevenin resistance of 12.6 kohm with 2 pF. An identical copy of both networks without the comparator gives the undisturbed inputs. Note that the real replica ramps about 80 times faster, so the slow ramp is only a means to resolve the offset.
+benches/comparator_offset.sp drives the comparator from the replica's own impedances. inp is a 144 kohm resistor (R_rep at tt) onto 13.8 pF (C_rep at code 7), whose far end is ramped at 5 mV/us, which moves inp by 0.1 mV per clock. inp starts in its steady lag 4 mV below the threshold and ends 4 mV above it after 1.6 us, with time steps of 0.5 ns at most. inn comes from 0.632 vdd through the divider's Thevenin resistance of 12.6 kohm with 2 pF. An identical copy of both networks without the comparator gives the undisturbed inputs. Note that the real replica ramps about 80 times faster, so the slow ramp is only a means to resolve the offset.
 
 The printed figures are defined in the following table.
 
@@ -107,7 +107,7 @@ The printed figures are defined in the following table.
 
 A sample whose offset lies outside the sweep never takes out high, and the deck then stops with an error instead of printing a figure. The load current is taken as the lag over R_rep less the charge that the lag still puts on C_rep, so that it holds before the lag has settled. The aperture is fitted to three points of the settling after the switch closes, which removes the static part of the lag. The static part (charge of the switch, kick returned by the held node) is a few microvolts and would otherwise read as tens of nanoseconds at this ramp rate.
 
-The nominal figures were made with `scripts/run_block_bench.sh benches/comparator_offset.sp CORNER` after `scripts/netlist_cell.sh cal_comparator build/netlist`, and are listed below.
+The nominal figures below were made with `scripts/run_block_bench.sh benches/comparator_offset.sp CORNER` after `scripts/netlist_cell.sh cal_comparator build/netlist`, on an earlier form of the deck with a ramp of 2.4 mV/us over plus and minus 9 mV and steps of 0.1 ns at most. The deck was then shortened to its present form, which costs a quarter of the time in each of the 30 mismatch runs. At tt the present deck gives -0.099 mV offset, 0.15 mV kickback, 3477 ps delay and 3.65 ns aperture, within 0.01 mV and 1 % of the earlier deck, and 537 fF of load_ff, whose static part scales with the inverse of the ramp rate (section 7).
 
 | Corner | offset (mV) | kickback (mV) | delay (ps) | load_mv (mV) | load_ff (fF) | aperture (ns) | inn_shift (mV) |
 |--------|------|------|------|------|------|------|------|

@@ -66,7 +66,31 @@ benches/blocks/cap_banks.sp measures the banks of biquad 2 driven by range_trim_
 
 The break-before-make gaps stay positive at every crossing. The off groups' resistance falls to 21 kohm at fast_hot_low, where the off switches leak. The filter run of section 5 shows its effect on the response there.
 
-## 5. Whole Filter
+## 5. Calibration Replica and Comparator
+
+benches/blocks/rc_replica.sp times the replica's ramp through its threshold at each of the 16 trial codes with an ideal comparison, without the comparator, whose load would lower every ideal code by about one. y_rep is the replica's ideal code, the fractional code at which the search rounds, and the non-linearity is the largest deviation of a step of the crossing time from the mean step. Its figures are listed below with tt for reference.
+
+| Figure | tt | fast_hot_low | slow_hot_fast_passives | fast_cold_slow_passives | slow_cold_high |
+|---|---|---|---|---|---|
+| Crossing time per unit (ns) | 82.45 | 67.74 | 68.06 | 98.68 | 98.69 |
+| y_rep | 8.06 | 13.27 | 13.13 | 4.11 | 4.11 |
+| Largest non-linearity (steps) | 0.003 | 0.078 | 0.020 | 0.002 | 0.002 |
+| Divider current (uA) | 22.2 | 21.9 | 21.8 | 22.5 | 22.5 |
+
+The replica follows the passives, as the filter does, so y_rep at a crossing is that of the corner with the same passives. The non-linearity at fast_hot_low is 0.078 step, over the 0.05 step of the calibration budget (rc_replica.md, section 5). It comes from the leakage of the trial switches of ff devices at 125 C, which the locked corners do not combine with bcs passives.
+
+The comparator deck benches/comparator_offset.sp was run at the crossings too, on its earlier form with a 2.4 mV/us ramp (cal_comparator.md, section 5). Its figures are listed below with tt for reference.
+
+| Figure | tt | fast_hot_low | slow_hot_fast_passives | fast_cold_slow_passives | slow_cold_high |
+|---|---|---|---|---|---|
+| Offset, nominal devices (mV) | -0.105 | -0.135 | -0.173 | -0.030 | -0.094 |
+| Kick on the replica node (mV) | 0.15 | 0.20 | 0.09 | 0.22 | 0.11 |
+| Decision delay (ps) | 3455 | 5069 | 5999 | 2297 | 2997 |
+| Aperture before the clock edge (ns) | 3.62 | 2.78 | 3.58 | 2.33 | 4.27 |
+
+The kick stays under 1 mV and the decision ends inside the 10 ns evaluation half of the clock at every crossing.
+
+## 6. Whole Filter
 
 Two of the crossings can be reached from a locked corner by changing only the temperature and the supply, so the filter's ac bench was run there with the extracted amplifier:
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-rc_replica is the RC that rc_calibration times against the sample instant. R_rep charges the node ramp from vdd through a series string of the filter's 2 kohm rppd unit (w 1 um, l 7.51 um, b 0), so sheet resistance, end resistance and temperature coefficient track the filter's resistors. C_rep on ramp is a cap_cmim bank of the biquad 2 shunt-bank unit: 16 fixed units and one half unit, plus binary groups of 1, 2, 4 and 8 units selected by trial[3:0]. The top plate (c0) of every unit is on ramp and the bottom plate (c1) is on vss or on the group's switch. At code c the bank holds 16.5 + c units, so the search rounds to the nearest code.
+rc_replica is the RC that rc_calibration times against the sample instant. R_rep charges the node ramp from vdd through a series string of the filter's 2 kohm rppd unit (w 1 um, l 7.51 um, b 0), so sheet resistance, end resistance and temperature coefficient track the filter's resistors. C_rep on ramp is a cap_cmim bank of the biquad 2 shunt-bank unit: 15 fixed units and a part unit of 0.457, plus binary groups of 1, 2, 4 and 8 units selected by trial[3:0]. The top plate (c0) of every unit is on ramp and the bottom plate (c1) is on vss or on the group's switch. In rc_sensor the sampling capacitors of cal_comparator add about 1.04 units on ramp, so at code c the node holds 16.5 + c units and the search rounds to the nearest code.
 
 Each group's bottom plate goes to vss through two NMOS in series (L 0.5 um) driven by its trial bit. When the bit is low, a small PMOS lifts the node between them to vdd and a minimum NMOS, driven by the bit's complement, ties the plate to ramp. An off group thus holds no charge after the discharge, and there is no pull-down on any plate. rc_reset discharges ramp through one NMOS. vth comes from a divider of 27 units of the same rppd (10 above vth, 17 below), decoupled by a 2 pF cap_cmim. The inverters for the trial complements are inside the cell.
 
@@ -26,8 +26,8 @@ The devices are sized as follows.
 | Device | Size | Reason |
 |---|---|---|
 | Rrep[71:0] | 72 x rppd 1/7.51 um | 144 kohm at tt, y_rep 7.02 |
-| Cfix[15:0], Cg1 to Cg8 | 19.535 x 19.535 um | biquad 2 shunt-bank unit, 0.576 pF at typ |
-| Chalf | 13.81 x 13.81 um | half the unit's area, 0.501 unit |
+| Cfix[14:0], Cg1 to Cg8 | 19.535 x 19.535 um | biquad 2 shunt-bank unit, 0.576 pF at typ |
+| Cpart | 13.2 x 13.2 um | 0.457 unit, completes 16.5 units with the comparator's load |
 | MS, MB (per group) | 4 um x units, L 0.5 um | Ron C of the pair at most 1 ns at slow_hot |
 | MU (per group) | 0.3/0.13 um | lifts the pair's middle node when off |
 | MT (per group) | 0.3/0.13 um | ties the off plate to ramp, least leakage at minimum L |
@@ -40,31 +40,45 @@ The discharge switch sets the start level of ramp at vdd Ron/R_rep, which moves 
 
 ## 3. Figures
 
-Every figure below comes from `scripts/run_block_bench.sh benches/blocks/rc_replica.sp CORNER` after `scripts/netlist_cell.sh rc_replica build/netlist`, in one ngspice process on one thread (about 20 s per corner). The bench runs each of the 16 codes as rc_calibration drives them (release of 102 clocks, then 25 clocks of discharge with the code changed at the rising edge of rc_reset, then the measured release) and times ramp through vth with an ideal comparison. tau is the least-squares slope of the crossing time against 16.5 + c through the origin. y_search is the code at which the crossing meets T_s, interpolated between codes, less one half. The residual is the largest change in the crossing at code 0, 15, 8 and 7 after a first release at code 15, 0, 7 and 8. measure_failures was 0 at every corner.
+Every figure below comes from `scripts/run_block_bench.sh benches/blocks/rc_replica.sp CORNER` after `scripts/netlist_cell.sh rc_replica build/netlist`, in one ngspice process on one thread (about 20 s per corner). The bench runs each of the 16 codes as rc_calibration drives them (release of 102 clocks, then 25 clocks of discharge with the code changed at the rising edge of rc_reset, then the measured release) and times ramp through vth with an ideal comparison. tau is the least-squares slope of the crossing time against 15.457 + c through the origin, the cell's own fixed part, so y_rep and y_search here read about one code above those of rc_sensor. y_search is the code at which the crossing meets T_s, interpolated between codes, less one half. The residual is the largest change in the crossing at code 0, 15, 8 and 7 after a first release at code 15, 0, 7 and 8. measure_failures was 0 at every corner.
 
 The replica's figures are listed below per corner.
 
-| Corner | tau (ns) | y_rep | y_search | dnl_steps | residual (ps) | divider (uA) | Ron C (ns) |
+| Corner | tau (ns) | y_rep | y_search | dnl_steps | residual (steps) | divider (uA) | Ron C (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 82.44 | 7.02 | 7.01 | 0.004 | 2 | 22.2 | 0.47 |
-| slow_cold | 98.59 | 3.08 | 3.04 | 0.002 | 1 | 18.4 | 0.44 |
-| slow_hot | 100.87 | 2.63 | 2.61 | 0.025 | 1 | 17.9 | 0.91 |
-| fast_cold | 66.66 | 12.70 | 12.76 | 0.003 | 1 | 27.2 | 0.29 |
-| fast_hot_low | 67.72 | 12.24 | 12.12 | 0.082 | 1 | 21.9 | 0.67 |
-| slow_hot_fast_passives | 68.05 | 12.10 | 12.12 | 0.021 | 0 | 21.8 | 0.74 |
-| fast_cold_slow_passives | 98.67 | 3.07 | 3.02 | 0.002 | 2 | 22.5 | 0.35 |
-| slow_cold_high | 98.67 | 3.07 | 3.02 | 0.002 | 2 | 22.5 | 0.36 |
+| tt | 82.45 | 8.06 | 8.06 | 0.003 | 0.00002 | 22.2 | 0.47 |
+| slow_cold | 98.61 | 4.12 | 4.08 | 0.002 | 0 | 18.4 | 0.44 |
+| slow_hot | 100.88 | 3.67 | 3.66 | 0.024 | 0.00002 | 17.9 | 0.91 |
+| fast_cold | 66.67 | 13.74 | 13.81 | 0.003 | 0.00003 | 27.2 | 0.29 |
+| fast_hot_low | 67.74 | 13.27 | 13.13 | 0.078 | 0.00003 | 21.9 | 0.67 |
+| slow_hot_fast_passives | 68.06 | 13.13 | 13.17 | 0.020 | 0 | 21.8 | 0.74 |
+| fast_cold_slow_passives | 98.68 | 4.11 | 4.07 | 0.002 | 0.00001 | 22.5 | 0.35 |
+| slow_cold_high | 98.69 | 4.11 | 4.07 | 0.002 | 0.00001 | 22.5 | 0.36 |
 
 vth/vdd is 0.6296 at every corner. The divider current is read as the supply current with ramp at rest at vdd, so it includes the leakage. The residual is under 0.001 step at every corner.
 
-## 4. Failure and fix
+## 4. Centring in the sensor
+
+The first fixed part was 16 units and a half unit, sized for an ideal comparator. With cal_comparator on ramp the calibration_margin bench found the sensor's ideal code 1.11 codes below the filter's at tt in the 20 MHz range and 0.97 to 1.11 codes below at every corner and range, so a die near a rounding boundary landed at 8.1 % to 9.6 % error. The comparator's two 0.6 pF sampling capacitors, recharged from ramp in every cycle, load it like a fixed capacitor of about 1.04 units. The fixed part was cut to 15 units and 0.457 unit, the mean of the extreme gaps, and the margin bench then gave the following gaps between the sensor's ideal code and the filter's.
+
+| Corner | Sensor ideal code | Filter, 20 MHz | Gap | Filter, 10 MHz | Gap |
+|---|---|---|---|---|---|
+| tt | 6.920 | 6.983 | -0.063 | 6.960 | -0.040 |
+| slow_cold | 3.031 | 3.049 | -0.017 | 2.986 | +0.045 |
+| slow_hot | 2.447 | 2.426 | +0.022 | 2.379 | +0.069 |
+| fast_cold | 12.760 | 12.752 | +0.008 | 12.731 | +0.028 |
+
+R_rep and the divider were left as they were, because the gaps move by less than 0.11 code between corners and a constant shift centres them best. The gaps come from `signoff sim signoff/addaf.toml calibration_margin --corner CORNER` (its code_gap20 and code_gap10) on the centred cell, with the extracted amplifier in the filter.
+
+## 5. Failure and fix
 
 The first cut switched each group with a single NMOS of L 0.5 um, 1.2 um of width per unit. An off group's plate sits at ramp, so its switch leaks from ramp to vss with VGS = 0. At ff and 125 C an L 0.5 um NMOS leaks 34 nA per um at VDS 0.7 V (the shorter L = 0.13 um device leaks 4.7 nA per um, its threshold being higher), and the 8-unit switch alone drew 0.3 uA against the 3 uA that R_rep delivers at the crossing. At fast_hot_low the crossing fell from 1784 ns at code 7 to 1775 ns at code 8 (dnl_steps 1.17, y_rep 10.19 against y_search 11.36), and at slow_hot dnl_steps was 0.11. The same cut also gave Ron C of 1.57 ns at slow_hot, since it had been sized at slow_cold.
 
-The switch is now two NMOS in series with the node between them lifted to vdd by MU while the group is off. The upper device then sees VGS = -v(ramp) and a source above its body, and the lower one leaks from vdd. Each device is 4 um per unit, so the pair meets Ron C of 1 ns at slow_hot. dnl_steps fell to 0.025 at slow_hot and 0.082 at fast_hot_low.
+The switch is now two NMOS in series with the node between them lifted to vdd by MU while the group is off. The upper device then sees VGS = -v(ramp) and a source above its body, and the lower one leaks from vdd. Each device is 4 um per unit, so the pair meets Ron C of 1 ns at slow_hot. dnl_steps fell to 0.025 at slow_hot and 0.082 at fast_hot_low (0.024 and 0.078 with the present fixed part).
 
-## 5. Open points
+## 6. Open points
 
-- dnl_steps at fast_hot_low is 0.082, above the 0.05 step of the bank non-linearity budget. The leakage paths left are the upper switch, which still conducts while ramp is near 0 V after the release, and the ties of the on groups. Their shares were not separated.
+- dnl_steps at fast_hot_low is 0.078, above the 0.05 step of the bank non-linearity budget. The leakage paths left are the upper switch, which still conducts while ramp is near 0 V after the release, and the ties of the on groups. Their shares were not separated.
 - The unit is the biquad 2 shunt-bank unit (19.535 um) of spice/addaf.spice. The 5.255 um unit is that biquad's feedback-bank unit (0.042 pF). With it R_rep would be about 975 units, whose own capacitance to the substrate (about 1 fF per unit in the kit's model) would be about as large as the 1 pF bank.
 - The switches are single-finger devices of up to 32 um, and a layout will split them into fingers.
+- The co-simulated rounding cases fail at tt. With the replica set 0.04 code below the half-way point 6.5 by a capacitor on ramp, the search picks 7. A trace of that search shows the ramp of its last bit (trial 7) within 1.6 mV of a standalone transient of the same code for 1 us after the release, then 8 to 11 mV above it from 1.1 us to 1.4 us, so it crosses vth 1946 ns after the release against 1984 ns standalone, 0.45 code early. A tighter reltol (1e-4) gives the same trace. The cause, some state that the earlier bits of the search leave in the replica or the comparator, was not traced. The rounding row stays open in signoff/pending, and the calibration_margin row, which rests on standalone crossings, may read optimistic by up to that shift.
