@@ -260,8 +260,10 @@ with its fix and coverage.
      - High
      - 24 units timed to the instant that the logic samples, one clock
        before the synchronizer's edge.
-     - Row calibration_rounding (calibration.rounding_ok) with the replica
-       0.04 code either side of a half-way point.
+     - Row calibration_rounding (calibration_rounding.rounding_ok) with
+       the replica 0.04 code either side of a half-way point. Not met yet:
+       both searches pick the upper code, and the row stands in
+       signoff/pending with its analysis.
    * - 25
      - The budget summed to 5.1 %, and a die at a rounding boundary is not
        among the four corners.

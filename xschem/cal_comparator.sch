@@ -168,10 +168,29 @@ C {devices/lab_pin.sym} 440 520 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l72 lab=hold_b}
 T {Minimum NMOS} 490 495 0 0 0.2 0.2 {layer=8}
 T {Sampling switches} 900 -780 0 0 0.3 0.3 {}
-T {PMOS only, because an NMOS switch is off
-at 0.83 V on a 1.08 V supply. The held
-nodes carry the common-mode kick of the
+T {PMOS carries the sample near vth, where an
+NMOS switch is off (0.83 V on 1.08 V). The
+held nodes carry the common-mode kick of the
 input pair, so the source sees none} 900 -750 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -480 0 0 {name=MSN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 660 -510 0 1 {name=l400 lab=hold_p}
+C {devices/lab_pin.sym} 660 -450 0 1 {name=l401 lab=inp}
+C {devices/lab_pin.sym} 660 -480 0 1 {name=l402 lab=vss}
+C {devices/lab_pin.sym} 620 -480 0 0 {name=l403 lab=hold_b}
+T {Minimum NMOS beside MS1, so the held
+node follows inp below the PMOS
+threshold and keeps no charge from
+an earlier ramp} 480 -600 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MSN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 660 -30 0 1 {name=l404 lab=hold_n}
+C {devices/lab_pin.sym} 660 30 0 1 {name=l405 lab=inn}
+C {devices/lab_pin.sym} 660 0 0 1 {name=l406 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l407 lab=hold_b}
+T {As MSN1} 480 -60 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -480 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 260 -90 0 1 {name=l7 lab=ramp}
 C {devices/lab_pin.sym} 260 -30 0 1 {name=l8 lab=vss}
 T {Unit of the biquad 2 shunt bank,
 0.576 pF at typ. Bottom plate c1 on vss} 300 -80 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 60 0 0 {name=Cpart model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 60 0 0 {name=Cpart model=cap_cmim w=11.36e-6 l=11.36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l9 lab=ramp}
 C {devices/lab_pin.sym} 260 90 0 1 {name=l10 lab=vss}
-T {0.457 unit. cal_comparator's sampling
-capacitors add 1.04 units on ramp, so the
-fixed part is 15 + 0.457 + 1.04 = 16.5 units,
-centred on the filter's ideal codes} 300 40 0 0 0.2 0.2 {layer=8}
+T {0.34 unit. cal_comparator's sampling
+capacitors add about 1.1 units on ramp, so
+the fixed part is about 16.5 units, centred
+on the filter's ideal codes} 300 40 0 0 0.2 0.2 {layer=8}
 T {Trial groups} 800 -680 0 0 0.3 0.3 {}
 T {Each group's bottom plate c1 goes to vss through its trial switch.
 An off group's plate is tied to ramp, so it holds no charge when

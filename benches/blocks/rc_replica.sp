@@ -127,10 +127,10 @@ end
 * Fit and figures
 * ----------------------------------------------------------------------------
 setplot const
-* The cell's own fixed part is 15.457 units. In rc_sensor the comparator's
-* sampling capacitors add about 1.04 units, so y_rep and y_search here read
+* The cell's own fixed part is 15.34 units. In rc_sensor the comparator's
+* sampling capacitors add about 1.1 units, so y_rep and y_search here read
 * about one code above the sensor's.
-let fixed = 15.457
+let fixed = 15.34
 let units_on = fixed + vector(16)
 let tau = mean(units_on*cross)/mean(units_on*units_on)
 let y_rep = sample/tau - fixed - 0.5

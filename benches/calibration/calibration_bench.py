@@ -24,7 +24,11 @@ RESET_RELEASE_S = 45e-9
 BRIDGE_DELAY_S  = 10e-12
 BRIDGE_EDGE_S   = 50e-12
 SEARCH_LIMIT_S  = 12.5e-6
-SAMPLE_S        = 99 * CLOCK_S
+# The logic uses the comparator's decision of the edge 99 clocks after the
+# release. The comparator holds the input of its aperture before that edge,
+# 3.6 ns at tt (benches/comparator_offset.sp), so the ramp is sampled then.
+APERTURE_S      = 3.6e-9
+SAMPLE_S        = 99 * CLOCK_S - APERTURE_S
 RELEASE_EDGE    = 10
 ROUNDING_MARGIN = 0.04
 PROBE_F         = 50e-15

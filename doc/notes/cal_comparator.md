@@ -4,7 +4,7 @@
 
 cal_comparator compares the replica node (inp) with the replica threshold (inn) on every rising edge of clk and holds the answer on out at CMOS levels until the next edge. out is high when v(inp) was above v(inn) at the edge.
 
-A StrongARM latch with an NMOS input pair makes the decision, and a NOR SR latch holds it. The pair's gates sit behind two PMOS sampling switches (MS1, MS2) with 0.6 pF cap_cmim hold capacitors (C1, C2), because the 60 um2 gates would otherwise take their channel charge from the replica node at every decision. The switches open on the rising edge of clk, four inverter stages before the tail conducts, so the kick of the pair lands on the held nodes as a common-mode step and never reaches inp. They close again only after the precharge, including the tail (M11), has brought the latch back to the state in which it was sampled. The held gates then return to their sampled voltage and little charge is exchanged with the source when the switch closes. PMOS switches are used because an NMOS switch is off for a 0.83 V input on a 1.08 V supply. Half-width dummies (MD1, MD2) on the source side take back the channel charge of the switches.
+A StrongARM latch with an NMOS input pair makes the decision, and a NOR SR latch holds it. The pair's gates sit behind two PMOS sampling switches (MS1, MS2) with 0.6 pF cap_cmim hold capacitors (C1, C2), because the 60 um2 gates would otherwise take their channel charge from the replica node at every decision. The switches open on the rising edge of clk, four inverter stages before the tail conducts, so the kick of the pair lands on the held nodes as a common-mode step and never reaches inp. They close again only after the precharge, including the tail (M11), has brought the latch back to the state in which it was sampled. The held gates then return to their sampled voltage and little charge is exchanged with the source when the switch closes. The PMOS switches carry the sample near the threshold, where an NMOS switch is off (0.83 V on a 1.08 V supply). A minimum NMOS beside each (MSN1, MSN2) lets the held nodes follow the inputs below the PMOS threshold, so that no charge from an earlier ramp is left on them (section 6). Half-width dummies (MD1, MD2) on the source side take back the channel charge of the PMOS switches.
 
 The tail switch M0 is deliberately weak (1.5/0.5 um). It limits the tail current, so the pair integrates at a low overdrive and builds a larger difference on its drains before the NMOS latch pair (M3, M4) conducts. The offset of M3 and M4 reaches the input divided by that gain, which is the lever that brings the comparator within its offset budget. The price is a decision time of 3.5 ns at tt and 6.7 ns at slow_hot.
 
@@ -40,6 +40,7 @@ The sizes and the reason for each group are given in the following table. The ki
 | M11    | 4 / 0.13 | tail reset to vdd, so that the held gates return to their sample |
 | MS1, MS2 | 1 / 0.13 | sampling switches, kick on inp under 1 mV |
 | MD1, MD2 | 0.5 / 0.13 | dummies of the switches |
+| MSN1, MSN2 | 0.5 / 0.13 | NMOS halves of the switches, tracking below the PMOS threshold |
 | C1, C2 | 20 x 20 cap_cmim | 0.6 pF hold, keeps the held gates above threshold after the kick |
 | MC1 to MC6 | 1 / 0.13 and 0.5 / 0.13 | clock delay, clkd four stages and clkdd six stages after clk |
 | MC4    | 4 / 0.13 and 2 / 0.13 | drives the tail and the five reset gates |
@@ -107,7 +108,7 @@ The printed figures are defined in the following table.
 
 A sample whose offset lies outside the sweep never takes out high, and the deck then stops with an error instead of printing a figure. The load current is taken as the lag over R_rep less the charge that the lag still puts on C_rep, so that it holds before the lag has settled. The aperture is fitted to three points of the settling after the switch closes, which removes the static part of the lag. The static part (charge of the switch, kick returned by the held node) is a few microvolts and would otherwise read as tens of nanoseconds at this ramp rate.
 
-The nominal figures below were made with `scripts/run_block_bench.sh benches/comparator_offset.sp CORNER` after `scripts/netlist_cell.sh cal_comparator build/netlist`, on an earlier form of the deck with a ramp of 2.4 mV/us over plus and minus 9 mV and steps of 0.1 ns at most. The deck was then shortened to its present form, which costs a quarter of the time in each of the 30 mismatch runs. At tt the present deck gives -0.099 mV offset, 0.15 mV kickback, 3477 ps delay and 3.65 ns aperture, within 0.01 mV and 1 % of the earlier deck, and 537 fF of load_ff, whose static part scales with the inverse of the ramp rate (section 7).
+The nominal figures below were made with `scripts/run_block_bench.sh benches/comparator_offset.sp CORNER` after `scripts/netlist_cell.sh cal_comparator build/netlist`, on an earlier form of the deck with a ramp of 2.4 mV/us over plus and minus 9 mV and steps of 0.1 ns at most. The deck was then shortened to its present form, which costs a quarter of the time in each of the 30 mismatch runs. At tt the present deck gives -0.099 mV offset, 0.15 mV kickback, 3477 ps delay and 3.65 ns aperture, within 0.01 mV and 1 % of the earlier deck, and 537 fF of load_ff, whose static part scales with the inverse of the ramp rate (section 7). With the NMOS halves of the sampling switches added (section 6), the present deck gives at tt -0.057 mV offset, 0.14 mV kickback, 3312 ps delay, 3.63 ns aperture and 611 fF of load_ff. The corner and crossing table below predates that change.
 
 | Corner | offset (mV) | kickback (mV) | delay (ps) | load_mv (mV) | load_ff (fF) | aperture (ns) | inn_shift (mV) |
 |--------|------|------|------|------|------|------|------|
@@ -147,6 +148,8 @@ A NAND SR latch on the StrongARM outputs gave the wrong answer for a 0.1 mV inpu
 The first cut's offset was 2.4 mV at one sigma (20 samples, 9.6 mV/us ramp), and three of its 30 samples did not flip inside a sweep of plus and minus 4 mV, so the row reported no value. Its budget had counted only the pair. The latch NMOS M3 and M4 (2 um2) reached the input at 0.54 V/V, because the strong 8/0.13 tail switch ran the pair at a high overdrive, and they made 2.1 mV of the total. The weak tail and 12 um2 latch NMOS bring their share to 0.57 mV, and the sweep is now plus and minus 9 mV with a loud failure when no flip is found.
 
 A first version of the present testbench took the aperture as the lag of hold_p - hold_n behind inp - inn, divided by the ramp rate. At 2.4 uV per nanosecond that lag is dominated by static differences between the two held nodes, and it read between -70 ns and +6 ns from one variant to the next. The time constant is now fitted to the settling instead.
+
+With PMOS-only switches the co-simulated search did not round as the replica's standalone crossings predicted (rc_replica.md, section 6). A PMOS switch stops conducting while the replica ramp is below its threshold, about 0.45 V, so the hold capacitor on inp kept the level that the previous ramp had left on it, 0.4 V to 0.48 V, instead of following the discharged ramp. When the ramp came back up through 0.5 V to 0.6 V the switch conducted again and shared that charge with the replica node. After earlier bits of a search the node rose 8 mV to 11 mV above a run from rest, and the search decided as if the replica sat 0.45 code higher. An NMOS in parallel with each PMOS switch makes the held node follow the ramp down to 0 V.
 
 ## 7. Loading of the replica
 

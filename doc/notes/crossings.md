@@ -72,8 +72,8 @@ benches/blocks/rc_replica.sp times the replica's ramp through its threshold at e
 
 | Figure | tt | fast_hot_low | slow_hot_fast_passives | fast_cold_slow_passives | slow_cold_high |
 |---|---|---|---|---|---|
-| Crossing time per unit (ns) | 82.45 | 67.74 | 68.06 | 98.68 | 98.69 |
-| y_rep | 8.06 | 13.27 | 13.13 | 4.11 | 4.11 |
+| Crossing time per unit (ns) | 82.45 | 67.74 | 68.06 | 98.68 | 98.68 |
+| y_rep | 8.17 | 13.39 | 13.25 | 4.22 | 4.22 |
 | Largest non-linearity (steps) | 0.003 | 0.078 | 0.020 | 0.002 | 0.002 |
 | Divider current (uA) | 22.2 | 21.9 | 21.8 | 22.5 | 22.5 |
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-rc_replica is the RC that rc_calibration times against the sample instant. R_rep charges the node ramp from vdd through a series string of the filter's 2 kohm rppd unit (w 1 um, l 7.51 um, b 0), so sheet resistance, end resistance and temperature coefficient track the filter's resistors. C_rep on ramp is a cap_cmim bank of the biquad 2 shunt-bank unit: 15 fixed units and a part unit of 0.457, plus binary groups of 1, 2, 4 and 8 units selected by trial[3:0]. The top plate (c0) of every unit is on ramp and the bottom plate (c1) is on vss or on the group's switch. In rc_sensor the sampling capacitors of cal_comparator add about 1.04 units on ramp, so at code c the node holds 16.5 + c units and the search rounds to the nearest code.
+rc_replica is the RC that rc_calibration times against the sample instant. R_rep charges the node ramp from vdd through a series string of the filter's 2 kohm rppd unit (w 1 um, l 7.51 um, b 0), so sheet resistance, end resistance and temperature coefficient track the filter's resistors. C_rep on ramp is a cap_cmim bank of the biquad 2 shunt-bank unit: 15 fixed units and a part unit of 0.34, plus binary groups of 1, 2, 4 and 8 units selected by trial[3:0]. The top plate (c0) of every unit is on ramp and the bottom plate (c1) is on vss or on the group's switch. In rc_sensor the sampling capacitors of cal_comparator add about 1.1 units on ramp, so at code c the node holds about 16.5 + c units and the search rounds to the nearest code.
 
 Each group's bottom plate goes to vss through two NMOS in series (L 0.5 um) driven by its trial bit. When the bit is low, a small PMOS lifts the node between them to vdd and a minimum NMOS, driven by the bit's complement, ties the plate to ramp. An off group thus holds no charge after the discharge, and there is no pull-down on any plate. rc_reset discharges ramp through one NMOS. vth comes from a divider of 27 units of the same rppd (10 above vth, 17 below), decoupled by a 2 pF cap_cmim. The inverters for the trial complements are inside the cell.
 
@@ -27,7 +27,7 @@ The devices are sized as follows.
 |---|---|---|
 | Rrep[71:0] | 72 x rppd 1/7.51 um | 144 kohm at tt, y_rep 7.02 |
 | Cfix[14:0], Cg1 to Cg8 | 19.535 x 19.535 um | biquad 2 shunt-bank unit, 0.576 pF at typ |
-| Cpart | 13.2 x 13.2 um | 0.457 unit, completes 16.5 units with the comparator's load |
+| Cpart | 11.36 x 11.36 um | 0.34 unit, completes about 16.5 units with the comparator's load, centred on the filter |
 | MS, MB (per group) | 4 um x units, L 0.5 um | Ron C of the pair at most 1 ns at slow_hot |
 | MU (per group) | 0.3/0.13 um | lifts the pair's middle node when off |
 | MT (per group) | 0.3/0.13 um | ties the off plate to ramp, least leakage at minimum L |
@@ -40,41 +40,41 @@ The discharge switch sets the start level of ramp at vdd Ron/R_rep, which moves 
 
 ## 3. Figures
 
-Every figure below comes from `scripts/run_block_bench.sh benches/blocks/rc_replica.sp CORNER` after `scripts/netlist_cell.sh rc_replica build/netlist`, in one ngspice process on one thread (about 20 s per corner). The bench runs each of the 16 codes as rc_calibration drives them (release of 102 clocks, then 25 clocks of discharge with the code changed at the rising edge of rc_reset, then the measured release) and times ramp through vth with an ideal comparison. tau is the least-squares slope of the crossing time against 15.457 + c through the origin, the cell's own fixed part, so y_rep and y_search here read about one code above those of rc_sensor. y_search is the code at which the crossing meets T_s, interpolated between codes, less one half. The residual is the largest change in the crossing at code 0, 15, 8 and 7 after a first release at code 15, 0, 7 and 8. measure_failures was 0 at every corner.
+Every figure below comes from `scripts/run_block_bench.sh benches/blocks/rc_replica.sp CORNER` after `scripts/netlist_cell.sh rc_replica build/netlist`, in one ngspice process on one thread (about 20 s per corner). The bench runs each of the 16 codes as rc_calibration drives them (release of 102 clocks, then 25 clocks of discharge with the code changed at the rising edge of rc_reset, then the measured release) and times ramp through vth with an ideal comparison. tau is the least-squares slope of the crossing time against 15.34 + c through the origin, the cell's own fixed part, so y_rep and y_search here read about one code above those of rc_sensor. y_search is the code at which the crossing meets T_s, interpolated between codes, less one half. The residual is the largest change in the crossing at code 0, 15, 8 and 7 after a first release at code 15, 0, 7 and 8. measure_failures was 0 at every corner.
 
 The replica's figures are listed below per corner.
 
 | Corner | tau (ns) | y_rep | y_search | dnl_steps | residual (steps) | divider (uA) | Ron C (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 82.45 | 8.06 | 8.06 | 0.003 | 0.00002 | 22.2 | 0.47 |
-| slow_cold | 98.61 | 4.12 | 4.08 | 0.002 | 0 | 18.4 | 0.44 |
-| slow_hot | 100.88 | 3.67 | 3.66 | 0.024 | 0.00002 | 17.9 | 0.91 |
-| fast_cold | 66.67 | 13.74 | 13.81 | 0.003 | 0.00003 | 27.2 | 0.29 |
-| fast_hot_low | 67.74 | 13.27 | 13.13 | 0.078 | 0.00003 | 21.9 | 0.67 |
-| slow_hot_fast_passives | 68.06 | 13.13 | 13.17 | 0.020 | 0 | 21.8 | 0.74 |
-| fast_cold_slow_passives | 98.68 | 4.11 | 4.07 | 0.002 | 0.00001 | 22.5 | 0.35 |
-| slow_cold_high | 98.69 | 4.11 | 4.07 | 0.002 | 0.00001 | 22.5 | 0.36 |
+| tt | 82.45 | 8.17 | 8.18 | 0.003 | 0.00004 | 22.2 | 0.47 |
+| slow_cold | 98.60 | 4.24 | 4.20 | 0.002 | 0.00000 | 18.4 | 0.44 |
+| slow_hot | 100.88 | 3.79 | 3.77 | 0.023 | 0.00002 | 17.9 | 0.91 |
+| fast_cold | 66.67 | 13.86 | 13.93 | 0.003 | 0.00003 | 27.2 | 0.29 |
+| fast_hot_low | 67.74 | 13.39 | 13.24 | 0.078 | 0.00001 | 21.9 | 0.67 |
+| slow_hot_fast_passives | 68.06 | 13.25 | 13.29 | 0.020 | 0.00001 | 21.8 | 0.74 |
+| fast_cold_slow_passives | 98.68 | 4.22 | 4.19 | 0.002 | 0.00002 | 22.5 | 0.35 |
+| slow_cold_high | 98.68 | 4.22 | 4.19 | 0.002 | 0.00002 | 22.5 | 0.36 |
 
 vth/vdd is 0.6296 at every corner. The divider current is read as the supply current with ramp at rest at vdd, so it includes the leakage. The residual is under 0.001 step at every corner.
 
 ## 4. Centring in the sensor
 
-The first fixed part was 16 units and a half unit, sized for an ideal comparator. With cal_comparator on ramp the calibration_margin bench found the sensor's ideal code 1.11 codes below the filter's at tt in the 20 MHz range and 0.97 to 1.11 codes below at every corner and range, so a die near a rounding boundary landed at 8.1 % to 9.6 % error. The comparator's two 0.6 pF sampling capacitors, recharged from ramp in every cycle, load it like a fixed capacitor of about 1.04 units. The fixed part was cut to 15 units and 0.457 unit, the mean of the extreme gaps, and the margin bench then gave the following gaps between the sensor's ideal code and the filter's.
+The first fixed part was 16 units and a half unit, sized for an ideal comparator. With cal_comparator on ramp the calibration_margin bench found the sensor's ideal code 0.97 to 1.11 codes below the filter's at every corner and in both ranges, so a die near a rounding boundary landed at 8.1 % to 9.6 % error. The comparator's two 0.6 pF sampling capacitors, recharged from ramp in every cycle, load it like a fixed capacitor. The fixed part was cut to 15 units and a part unit, whose size was set twice more: once when the comparator's sampling switches gained their NMOS halves (cal_comparator.md, section 6), and once when the benches took the sample instant as the comparator's aperture (3.6 ns at tt) before the clock edge. With the part unit of 0.34 the bench gives the following ideal codes and gaps (sensor minus filter).
 
-| Corner | Sensor ideal code | Filter, 20 MHz | Gap | Filter, 10 MHz | Gap |
-|---|---|---|---|---|---|
-| tt | 6.920 | 6.983 | -0.063 | 6.960 | -0.040 |
-| slow_cold | 3.031 | 3.049 | -0.017 | 2.986 | +0.045 |
-| slow_hot | 2.447 | 2.426 | +0.022 | 2.379 | +0.069 |
-| fast_cold | 12.760 | 12.752 | +0.008 | 12.731 | +0.028 |
+| Corner | Sensor ideal code | Filter, 20 MHz | Gap | Filter, 10 MHz | Gap | calibration_margin |
+|---|---|---|---|---|---|---|
+| tt | 6.892 | 6.983 | -0.091 | 6.960 | -0.068 | 3.24 % |
+| slow_cold | 2.927 | 3.049 | -0.122 | 2.986 | -0.059 | 4.08 % |
+| slow_hot | 2.516 | 2.426 | +0.091 | 2.379 | +0.138 | 3.84 % |
+| fast_cold | 12.614 | 12.752 | -0.138 | 12.731 | -0.117 | 2.79 % |
 
-R_rep and the divider were left as they were, because the gaps move by less than 0.11 code between corners and a constant shift centres them best. The gaps come from `signoff sim signoff/addaf.toml calibration_margin --corner CORNER` (its code_gap20 and code_gap10) on the centred cell, with the extracted amplifier in the filter.
+The gaps lie within plus and minus 0.14 code, centred between their extremes. R_rep and the divider were left as they were, because a constant shift of the fixed part centres the four corners as well as a change of R_rep would. The figures come from `signoff sim signoff/addaf.toml calibration_margin --corner CORNER` on the present cells, with the extracted amplifier in the filter.
 
 ## 5. Failure and fix
 
 The first cut switched each group with a single NMOS of L 0.5 um, 1.2 um of width per unit. An off group's plate sits at ramp, so its switch leaks from ramp to vss with VGS = 0. At ff and 125 C an L 0.5 um NMOS leaks 34 nA per um at VDS 0.7 V (the shorter L = 0.13 um device leaks 4.7 nA per um, its threshold being higher), and the 8-unit switch alone drew 0.3 uA against the 3 uA that R_rep delivers at the crossing. At fast_hot_low the crossing fell from 1784 ns at code 7 to 1775 ns at code 8 (dnl_steps 1.17, y_rep 10.19 against y_search 11.36), and at slow_hot dnl_steps was 0.11. The same cut also gave Ron C of 1.57 ns at slow_hot, since it had been sized at slow_cold.
 
-The switch is now two NMOS in series with the node between them lifted to vdd by MU while the group is off. The upper device then sees VGS = -v(ramp) and a source above its body, and the lower one leaks from vdd. Each device is 4 um per unit, so the pair meets Ron C of 1 ns at slow_hot. dnl_steps fell to 0.025 at slow_hot and 0.082 at fast_hot_low (0.024 and 0.078 with the present fixed part).
+The switch is now two NMOS in series with the node between them lifted to vdd by MU while the group is off. The upper device then sees VGS = -v(ramp) and a source above its body, and the lower one leaks from vdd. Each device is 4 um per unit, so the pair meets Ron C of 1 ns at slow_hot. dnl_steps fell to 0.025 at slow_hot and 0.082 at fast_hot_low (0.023 and 0.078 with the present fixed part).
 
 ## 6. Open points
 
