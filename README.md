@@ -7,23 +7,24 @@ Two multiple-feedback biquads are cascaded, the low-Q section (Q 0.541) first. E
 ## 1. Block diagram
 
 ```
-                     range_sel, trim[3:0]
-                             |
-                    +--------+----------+
-                    | range_trim_driver |   gate drive, break before make
-                    +----+---------+----+
-                         |         |
-               +---------v--+   +--v----------+
- inp, inn ---->| biquad 1   |-->| biquad 2    |----> outp, outn
- (100 ohm      | Q 0.541    |   | Q 1.307     |      (2 pF each)
-  source)      +-----^------+   +-----^-------+
-                     |                |
-               +-----+----------------+-----+
-               | bias_mirror (ibias 20 uA)  |    vcm_buffer ----> vcm
-               +----------------------------+
+ cal_req, cal_apply                                   range_sel
+        |                                                 |
+ +------v-------------------------+  trim[3:0]  +---------v-----------------+
+ | rc_calibration (logic, 50 MHz) |------------>| range_trim_driver         |
+ +---+----------------------^-----+             | 9 x driver_group          |
+     | trial[3:0], rc_reset | rc_fast           +----+----------------+-----+
+ +---v----------------------+-----+                  |                |
+ | rc_sensor: rc_replica and      |            +-----v------+   +-----v-------+
+ | cal_comparator                 |  inp, inn->| biquad 1   |-->| biquad 2    |--> outp, outn
+ +--------------------------------+  (100 ohm  | Q 0.541    |   | Q 1.307     |    (2 pF each)
+                                      source)  +-----^------+   +-----^-------+
+                                                     |                |
+                                               +-----+----------------+-----+
+                                               | bias_mirror (ibias 20 uA)  |  vcm_buffer --> vcm
+                                               +----------------------------+
 ```
 
-Each biquad holds one mnmc_amp, three rppd resistors per side, a shunt bank C1 from its internal node to vss and a feedback bank C2 from the output to the virtual ground. Bank B of every bank doubles C in the 10 MHz range, so both ranges use the same resistors and the same trim code.
+Each biquad holds one mnmc_amp, three rppd resistors per side, a shunt bank C1 from its internal node to vss and a feedback bank C2 from the output to the virtual ground. Bank B of every bank doubles C in the 10 MHz range, so both ranges use the same resistors and the same trim code. range_trim_driver is nine instances of driver_group, whose break-before-make gap comes from a delayed copy of the input, with no loop, and vcm_buffer is a class-AB follower that sources and sinks the common-mode current that the input network returns. rc_calibration sets the trim from rc_sensor, a transistor replica of the filter's RC with a clocked comparator.
 
 ## 2. Ports
 
@@ -56,41 +57,47 @@ amp_bias_filter takes ibp, ibo and ibn and returns nb, no and pb through rppd an
 
 ## 3. Results
 
-The following table gives every row of the specification at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold, with the source of each pair of figures. In the extracted columns both amplifiers are the netlist extracted from the drawn layout (capacitance only) and every other cell is its schematic. These figures come from the CI run of `signoff run signoff/addaf.toml` on commit 7173049, in which every row is met at every corner and which the sign-off labels "met on the schematic" because the other cells have no layout. The schematic columns come from `signoff sim signoff/addaf.toml BENCH --corner CORNER --schematic` for every bench and corner on commit b1209ac, whose circuit files are those of 7173049. Noise is an estimate from .noise. The model rows compare the model with the transistors of the same run, and the calibration rows come from Icarus and the stock OpenROAD flow.
+The following table gives every row of the specification and of the project's own at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold. Both amplifiers are the netlist extracted from the drawn layout (capacitance only), and every other cell, rc_replica and cal_comparator included, is its schematic, so the sign-off labels each row "met on the schematic". Every figure comes from the CI run of `signoff run signoff/addaf.toml` in a fresh clone on commit 9ebde7f. Noise is an estimate from .noise. The model rows compare the model with the transistors of the same run, and the logic rows come from Icarus and the stock OpenROAD flow.
 
-| Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic | Bench |
-|---|---|---|---|---|---|---|
-| cutoff_20m, after trim | within ±5 % | -0.05 % | +2.24 % (slow_hot) | -0.19 % | +1.99 % (slow_hot) | ac |
-| cutoff_10m, after trim | within ±5 % | -0.15 % | +1.92 % (slow_hot) | -0.17 % | +1.86 % (slow_hot) | ac |
-| gain_20m / gain_10m | 0 dB ±0.5 dB | -0.038 dB | -0.055 dB (fast_cold) | -0.038 dB | -0.055 dB (fast_cold) | ac |
-| peaking_20m | at most 0.5 dB | 0.006 dB | 0.151 dB (slow_hot) | 0.001 dB | 0.129 dB (slow_hot) | ac |
-| peaking_10m | at most 0.5 dB | 0 dB | 0.004 dB (slow_hot) | 0 dB | 0.001 dB (slow_hot) | ac |
-| attenuation_20m at ten times the cutoff | at least 60 dB | 79.2 dB | 78.9 dB (fast_cold) | 79.4 dB | 79.1 dB (fast_cold) | ac |
-| attenuation_10m at ten times the cutoff | at least 60 dB | 79.4 dB | 79.2 dB (slow_hot) | 79.5 dB | 79.4 dB (slow_hot) | ac |
-| shape_20m (own row), largest deviation from Butterworth up to 1.5 fc | at most 0.5 dB | 0.067 dB | 0.370 dB (slow_hot) | 0.106 dB | 0.381 dB (fast_cold) | ac |
-| shape_10m (own row) | at most 0.5 dB | 0.033 dB | 0.143 dB (fast_cold) | 0.044 dB | 0.150 dB (fast_cold) | ac |
-| thd and thd_stretch, 0.6 Vppd, 2 MHz, 10 MHz range, 1.08 V | at most -46 dB and -55 dB | -88.3 dB | -81.7 dB (slow_hot) | -88.7 dB | -82.0 dB (slow_hot) | thd |
-| noise, 1 kHz to 20 MHz, 20 MHz range (.noise estimate) | at most 300 uVrms | 197 uVrms | 247 uVrms (slow_hot) | 196 uVrms | 246 uVrms (slow_hot) | noise |
-| offset, mean and three sigma of 30 mismatch samples | within ±15 mV | 6.82 mV | 6.96 mV (slow_hot) | 9.13 mV | 9.64 mV (slow_hot) | offset |
-| power | at most 25 mW | 16.9 mW | tt only | 16.9 mW | tt only | power |
-| function_typical and function (15 MHz tone, 20 MHz over 10 MHz range) | at least 10 dB | 13.9 dB | 13.6 dB (slow_hot) | 13.9 dB | 13.6 dB (slow_hot) | function |
-| range_change_settling (stretch) | at most 200 ns | 21.5 ns | 23.0 ns (slow_hot) | 21.5 ns | 23.0 ns (slow_hot) | function |
-| stability_dm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 62.1 deg | 56.9 deg (fast_cold) | 64.8 deg | 59.0 deg (fast_cold) | stability |
-| stability_cm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 64.2 deg | 60.4 deg (fast_cold) | 64.5 deg | 60.5 deg (fast_cold) | stability |
-| startup, output common mode within 10 mV | at most 5 us | 2.90 us | 3.54 us (slow_hot) | 2.63 us | 3.46 us (slow_hot) | startup |
-| startup_common_mode (own row), worst biquad against vdd/2 | within ±50 mV | 9.2 mV | -25.3 mV (slow_cold) | 9.2 mV | -25.4 mV (slow_cold) | startup |
-| vcm_error (own row), vcm against vdd/2 | within ±20 mV | 1.1 mV | -13.4 mV (slow_cold) | 1.1 mV | -13.4 mV (slow_cold) | power |
-| cutoff_calibrated_20m (own row), code by rc_calibration | within ±5 % | -0.06 % | -2.84 % (slow_hot) | not run | not run | model |
-| cutoff_calibrated_10m (own row), code by rc_calibration | within ±5 % | -0.16 % | -3.01 % (slow_hot) | not run | not run | model |
-| model_cutoff_20m, model against transistors at the swept code | within ±3 % | -0.47 % | -0.79 % (slow_hot) | not run | not run | model |
-| model_cutoff_10m | within ±3 % | -0.16 % | -0.27 % (slow_hot) | not run | not run | model |
-| calibration_bench, failures of the self-checking bench (Icarus) | 0 | 0 | tt only | | | calibration_bench |
-| calibration_reset, unknown outputs after reset (Icarus) | 0 | 0 | tt only | | | calibration_reset |
-| calibration_setup_slow, calibration_setup_fast (stock flow, 5 % derate) | at least 0 ns | 9.715 ns, 9.885 ns | flow corners | | | calibration_flow |
-| calibration_hold_slow, calibration_hold_fast | at least 0 ns | 0.335 ns, 0.113 ns | flow corners | | | calibration_flow |
-| calibration_derate, calibration_routing | at least 5 %, no violation | 5.00 %, 0 | | | | calibration_flow |
+| Row | Limit | tt | Worst (corner) | Bench |
+|---|---|---|---|---|
+| cutoff_20m, after trim by sweep | within ±5 % | -0.05 % | +2.24 % (slow_hot) | ac |
+| cutoff_10m, after trim by sweep | within ±5 % | -0.15 % | +1.93 % (slow_hot) | ac |
+| gain_20m / gain_10m | 0 dB ±0.5 dB | -0.038 dB | -0.055 dB (fast_cold) | ac |
+| peaking_20m | at most 0.5 dB | 0.005 dB | 0.151 dB (slow_hot) | ac |
+| peaking_10m | at most 0.5 dB | 0 dB | 0.004 dB (slow_hot) | ac |
+| attenuation_20m at ten times the cutoff | at least 60 dB | 79.2 dB | 78.9 dB (fast_cold) | ac |
+| attenuation_10m at ten times the cutoff | at least 60 dB | 79.4 dB | 79.2 dB (slow_hot) | ac |
+| shape_20m (own row), largest deviation from Butterworth up to 1.5 fc | at most 0.5 dB | 0.070 dB | 0.372 dB (slow_hot) | ac |
+| shape_10m (own row) | at most 0.5 dB | 0.035 dB | 0.144 dB (fast_cold) | ac |
+| thd and thd_stretch, 0.6 Vppd, 2 MHz, 10 MHz range, 1.08 V | at most -46 dB and -55 dB | -87.8 dB | -81.9 dB (slow_hot) | thd |
+| noise, 1 kHz to 20 MHz, 20 MHz range (.noise estimate) | at most 300 uVrms | 197 uVrms | 247 uVrms (slow_hot) | noise |
+| offset, three sigma of 30 mismatch samples about the mean | within ±15 mV | 6.82 mV | 6.96 mV (slow_hot) | offset |
+| power | at most 25 mW | 16.98 mW | tt only | power |
+| function_typical and function (15 MHz tone, 20 MHz over 10 MHz range) | at least 10 dB | 13.9 dB | 13.7 dB (slow_hot) | function |
+| range_change_settling (stretch), output common mode within 5 mV | at most 200 ns | 1.0 ns | 1.5 ns (slow_cold, slow_hot) | function |
+| stability_dm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 61.8 deg | 56.9 deg (fast_cold) | stability |
+| stability_cm, both amplifiers, both ranges, codes 0 and 15 | at least 45 deg | 64.3 deg | 60.6 deg (fast_cold) | stability |
+| startup, output common mode within 10 mV | at most 5 us | 2.60 us | 3.21 us (slow_hot) | startup |
+| startup_common_mode (own row), worst biquad against vdd/2 | within ±50 mV | 15.0 mV | 16.6 mV (fast_cold) | startup |
+| vcm_error (own row), vcm against vdd/2 | within ±20 mV | 7.0 mV | 7.0 mV (tt) | power |
+| driver_gap (own row), smallest break-before-make gap of any bank group | at least 0 ps | 271 ps | 177 ps (fast_cold) | driver |
+| cutoff_calibrated_20m (own row), code from the co-simulated search on the transistor replica and comparator | within ±5 % | -0.07 % | -2.84 % (slow_hot) | calibration |
+| cutoff_calibrated_10m (own row) | within ±5 % | -0.16 % | -3.01 % (slow_hot) | calibration |
+| calibration_margin (own row), worst calibrated error of a die whose RC lies within half a step of the corner, threshold moved by 3 mV | at most 5 % | 3.13 % | 3.55 % (slow_cold) | calibration_margin |
+| comparator_offset (own row), three sigma of 30 mismatch samples | within ±3 mV | 2.38 mV | tt only | comparator_offset |
+| calibration_rounding (own row), searches 0.04 code either side of a half-way point | both codes right | missed (7 and 7, where 6 and 7 are due) | tt only, open in signoff/pending | calibration_rounding |
+| model_cutoff_20m, model against transistors at the swept code | within ±3 % | -0.47 % | -0.79 % (slow_hot) | model |
+| model_cutoff_10m | within ±3 % | -0.16 % | -0.27 % (slow_hot) | model |
+| calibration_bench, failures of the self-checking bench (Icarus) | 0 | 0 | tt only | calibration_bench |
+| calibration_reset, unknown outputs after reset (Icarus) | 0 | 0 | tt only | calibration_reset |
+| calibration_setup_slow, calibration_setup_fast (stock flow, 5 % derate) | at least 0 ns | 9.715 ns, 9.885 ns | flow corners | calibration_flow |
+| calibration_hold_slow, calibration_hold_fast | at least 0 ns | 0.335 ns, 0.113 ns | flow corners | calibration_flow |
+| calibration_derate, calibration_routing | at least 5 %, no violation | 5.00 %, 0 | | calibration_flow |
 
-The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the CI run on b1209ac (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist. The CI run on 7173049 gave the same phase margins (62.2, 66.8, 64.5 and 57.0 deg) and SIGNOFF PASS.
+The run ends SIGNOFF OPEN: every row is met at every corner except calibration_rounding, which stands in signoff/pending with its analysis (doc/notes/rc_replica.md, section 6). All five planted faults are caught: the biquad 2 fault by cutoff_20m (-31.2 % at slow_hot), the driver fault by model_cutoff_20m (-7.8 % to +7.1 %), the logic fault by calibration_bench (127 failures), the comparator-swap fault by cutoff_calibrated_20m (-39.3 % to +75.4 %), and the layout fault by LVS in signoff/amp.toml.
+
+The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the CI run on b1209ac (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist. The amplifier has not changed since, and the CI run on 9ebde7f ends SIGNOFF PASS for it again.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -109,12 +116,13 @@ The following tools must be installed: ngspice 45, xschem, KLayout with its Pyth
 
 | Command | Action |
 |---|---|
-| `make sim` | netlists the cells and runs the whole filter at typical, printing its cutoffs, gain, peaking, attenuation and noise |
+| `make sim` | netlists the cells and runs the ac and noise benches of the whole filter at typical side by side, printing its cutoffs, gain, peaking, attenuation, shape and noise (66 s on this machine from a fresh clone's first build) |
 | `make layout` | draws the amplifier with layout/mnmc_amp.py into build/gds/mnmc_amp.gds |
 | `make rules` | measures LU.b and the wide-line spaces on the amplifier layout (scripts/rule_check.py) |
 | `make test` | what CI runs: netlists, layout, rule check, measurement tests, then `signoff run signoff/amp.toml` and `signoff run signoff/addaf.toml` over all corners |
 | `make plot` | the AC plot of doc/plots from a typical run |
 | `make blocks CORNER=slow_cold` | the block testbenches at one corner or crossing, outside CI |
+| `scripts/run_crossing_command.sh CROSSING CELLS COMMAND` | a command bench, such as the calibration bench, at a crossing that no locked corner reaches, outside CI |
 | `make layout-plot` | the layout plot of doc/plots (scripts/plot_layout.py) |
 | `make model-speed` | the model and the transistor filter on the same 2 us stimulus, with the ratio of their run times (doc/results/model_speed.txt) |
 | `make model-thd` | THD against output swing on the model at 2 MHz in the 10 MHz range at 1.08 V, with the transistor point (doc/results/model_thd.csv) |
@@ -124,18 +132,43 @@ The following tools must be installed: ngspice 45, xschem, KLayout with its Pyth
 
 | Path | Content |
 |---|---|
-| xschem/ | leaf cells as xschem schematics and symbols; mnmc_amp and amp_bias_filter are drawn, the banks, driver and bias cells are written by the scripts in xschem/generators/ |
+| xschem/ | leaf cells as xschem schematics and symbols; mnmc_amp, amp_bias_filter, vcm_buffer, driver_group, rc_replica and cal_comparator are drawn, the banks and bias_mirror are written by the scripts in xschem/generators/ |
 | layout/ | mnmc_amp.py, the KLayout script that draws the amplifier from the kit's PCells |
-| spice/ | the hand-written levels above the cells: mfb_biquad.spice and addaf.spice |
+| spice/ | the hand-written levels above the cells: mfb_biquad.spice, range_trim_driver.spice, addaf.spice and rc_sensor.spice (replica and comparator) |
 | rtl/ | the real-number model addaf_model.sv and the calibration logic rc_calibration.sv |
 | flow/ | the stock OpenROAD flow settings of rc_calibration and flow/run_flow.py, which runs it and reads its slacks |
 | benches/ | the ngspice testbenches of the specification rows, with their measurement scripts in benches/post/ |
 | benches/blocks/ | block testbenches run outside CI |
 | benches/model/ | the model bench (fit, model run and calibrated cutoffs) and the model's Icarus testbench |
-| benches/calibration/ | the calibration logic's self-checking bench, reset test, code-pick bench and behavioural replica |
+| benches/calibration/ | the calibration logic's self-checking bench, reset test, code-pick bench and behavioural replica, and the co-simulated calibration and margin benches on the transistor replica and comparator |
 | signoff/ | the sign-off configurations of the filter (addaf.toml) and of the drawn amplifier (amp.toml), their locked limits and the list of open items |
 | scripts/ | netlisting, block-bench runner, layout rule check and plots |
 | tests/ | tests of the measurement and rule-check scripts, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, plots and the records of the model targets in doc/results |
 
 The design notes under doc/notes/ record operating points, sizing choices and every design failure met, with its cause and fix. doc/design_review.rst gives each finding of the plan review with the test or run that covers it.
+
+## 6. Simulation time
+
+CI took 63 minutes in a fresh clone on 8 cores before the operating point was mended, and takes 29 minutes now, against the 20-minute aim of the plan (open in signoff/pending). The whole-filter operating point converges by dynamic gmin stepping in 4 s to 8 s instead of source stepping in 21 s to 45 s (doc/notes/operating_point_cost.md), and `make sim` takes 66 s instead of 25 minutes. The following table gives each bench's wall time per corner in the CI run on 9ebde7f, with 8 benches sharing the 8 cores, against the figures recorded for the run before the change. Only the figures in the last column were recorded for the earlier run, and its run folders were not kept.
+
+| Bench | tt | slow_cold | slow_hot | fast_cold | Before |
+|---|---|---|---|---|---|
+| ac | 56 s | 121 s | 132 s | 134 s | 20 min at tt, 24 min at slow_hot |
+| thd | 156 s | 189 s | 187 s | 193 s | |
+| noise | 30 s | 55 s | 70 s | 54 s | |
+| offset, 30 samples each | 78 s | 49 s | 39 s | 42 s | two samples fell back to a transient operating point |
+| power | 34 s | 34 s | 31 s | 37 s | |
+| function | 100 s | 129 s | 149 s | 137 s | 20 min at slow_hot |
+| stability | 107 s | 111 s | 135 s | 108 s | 24 min at slow_hot |
+| startup | 483 s | 674 s | 43 s | 43 s | |
+| driver | 14 s | 13 s | 13 s | 14 s | new |
+| model | 81 s | 81 s | 78 s | 80 s | about 4 min |
+| calibration | 354 s | 299 s | 327 s | 302 s | new |
+| calibration_margin | 304 s | 246 s | 224 s | 215 s | new |
+| calibration_rounding | 262 s | | | | new |
+| comparator_offset, 30 samples | 153 s | | | | new |
+| calibration_flow | 60 s | | | | |
+
+The specification benches took 1,194 s together and the fault runs 485 s, of which the comparator-swap fault, which repeats the calibration bench at every corner, took 484 s. Two benches set the length. The startup bench takes 11 minutes at slow_cold under load because biquad 1 oscillates while its outputs sit at the rail during start-up, which needs 8,600 time points in one microsecond (doc/notes/startup_oscillation.md). The calibration bench spends about 3 minutes of each corner in the co-simulated search, whose comparator evaluates at every one of its 509 clocks.
+

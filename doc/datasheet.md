@@ -4,25 +4,24 @@ Addaf is a fully differential fourth-order Butterworth low-pass filter on IHP SG
 
 ## 1. Block diagram
 
-The filter, its bias and drive, and the calibration logic are arranged as shown below. The replica and its comparator are part of the calibration plan but are not yet drawn (section 9).
+The filter, its bias and drive, and the calibration logic with its replica sensor are arranged as shown below.
 
 ```
-                          rc_calibration (logic, 50 MHz)
-          cal_req, cal_apply -->|  trial[3:0] --> replica RC --> rc_fast
-                                |  trim[3:0]
-                                v
-                     +--------------------+      range_sel
-                     | range_trim_driver  |<-----------
-                     +----+----------+----+
-                          |          |
-               +----------v--+   +---v---------+
- inp, inn ---->| biquad 1    |-->| biquad 2    |----> outp, outn
- (100 ohm      | Q 0.541     |   | Q 1.307     |      (2 pF each)
-  source)      +------^------+   +------^------+
-                      |                 |
-               +------+-----------------+-----+
-               | bias_mirror (ibias 20 uA)    |   vcm_buffer ----> vcm
-               +------------------------------+
+ cal_req, cal_apply                                   range_sel
+        |                                                 |
+ +------v-------------------------+  trim[3:0]  +---------v-----------------+
+ | rc_calibration (logic, 50 MHz) |------------>| range_trim_driver         |
+ +---+----------------------^-----+             | 9 x driver_group          |
+     | trial[3:0], rc_reset | rc_fast           +----+----------------+-----+
+ +---v----------------------+-----+                  |                |
+ | rc_sensor: rc_replica and      |            +-----v------+   +-----v-------+
+ | cal_comparator                 |  inp, inn->| biquad 1   |-->| biquad 2    |--> outp, outn
+ +--------------------------------+  (100 ohm  | Q 0.541    |   | Q 1.307     |    (2 pF each)
+                                      source)  +-----^------+   +-----^-------+
+                                                     |                |
+                                               +-----+----------------+-----+
+                                               | bias_mirror (ibias 20 uA)  |  vcm_buffer --> vcm
+                                               +----------------------------+
 ```
 
 ## 2. Pins
@@ -69,58 +68,91 @@ THD is given at 1.08 V and power at tt only.
 
 ## 4. Electrical characteristics
 
-The following table gives every row over the four corners, after trim at the code that a sweep picks. The source is the transistor netlist with both amplifiers extracted from their drawn layout (capacitance only) and every other cell as its schematic. Every figure comes from the CI run of `signoff run signoff/addaf.toml` on commit 7173049. Output noise is an estimate from .noise.
+The following table gives every row over the four corners, after trim at the code that a sweep picks, or at the code of the co-simulated calibration where the row says so. The source is the transistor netlist with both amplifiers extracted from their drawn layout (capacitance only) and every other cell as its schematic. Every figure comes from the CI run of `signoff run signoff/addaf.toml` on commit 9ebde7f. Output noise is an estimate from .noise.
 
 | Parameter | Row | Condition | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|---|---|
 | -3 dB cutoff error, 20 MHz range | cutoff_20m | code by sweep | -0.82 (fast_cold) | -0.05 | +2.24 (slow_hot) | % |
-| -3 dB cutoff error, 10 MHz range | cutoff_10m | code by sweep | -0.87 (fast_cold) | -0.15 | +1.92 (slow_hot) | % |
-| -3 dB cutoff error, 20 MHz range | cutoff_calibrated_20m | code by rc_calibration | -2.84 (slow_hot) | -0.06 | +0.26 (slow_cold) | % |
-| -3 dB cutoff error, 10 MHz range | cutoff_calibrated_10m | code by rc_calibration | -3.01 (slow_hot) | -0.16 | -0.02 (slow_cold) | % |
-| Passband gain, 20 MHz range | gain_20m | 100 kHz | -0.055 (fast_cold) | -0.038 | -0.012 (slow_cold) | dB |
-| Passband gain, 10 MHz range | gain_10m | 100 kHz | -0.055 (fast_cold) | -0.038 | -0.012 (slow_cold) | dB |
-| Peaking, 20 MHz range | peaking_20m | | 0.000 | 0.006 | 0.151 (slow_hot) | dB |
+| -3 dB cutoff error, 10 MHz range | cutoff_10m | code by sweep | -0.88 (fast_cold) | -0.15 | +1.93 (slow_hot) | % |
+| -3 dB cutoff error, 20 MHz range | cutoff_calibrated_20m | code by the co-simulated search | -2.84 (slow_hot) | -0.07 | +0.25 (slow_cold) | % |
+| -3 dB cutoff error, 10 MHz range | cutoff_calibrated_10m | code by the co-simulated search | -3.01 (slow_hot) | -0.16 | -0.07 (slow_cold) | % |
+| Worst calibrated error of a die within half a step of the corner's RC | calibration_margin | threshold moved by 3 mV | 2.32 (fast_cold) | 3.13 | 3.55 (slow_cold) | % |
+| Passband gain, 20 MHz range | gain_20m | 100 kHz | -0.055 (fast_cold) | -0.038 | -0.013 (slow_cold) | dB |
+| Passband gain, 10 MHz range | gain_10m | 100 kHz | -0.055 (fast_cold) | -0.038 | -0.013 (slow_cold) | dB |
+| Peaking, 20 MHz range | peaking_20m | | 0.000 | 0.005 | 0.151 (slow_hot) | dB |
 | Peaking, 10 MHz range | peaking_10m | | 0 | 0 | 0.004 (slow_hot) | dB |
 | Attenuation at 10 fc, 20 MHz range | attenuation_20m | | 78.9 (fast_cold) | 79.2 | 80.0 (slow_hot) | dB |
 | Attenuation at 10 fc, 10 MHz range | attenuation_10m | | 79.2 (slow_hot) | 79.4 | 79.6 (slow_cold) | dB |
-| Largest deviation from Butterworth up to 1.5 fc, 20 MHz range | shape_20m | | 0.067 (tt) | 0.067 | 0.370 (slow_hot) | dB |
-| Largest deviation from Butterworth up to 1.5 fc, 10 MHz range | shape_10m | | 0.021 (slow_cold) | 0.033 | 0.143 (fast_cold) | dB |
-| THD | thd, thd_stretch | 0.6 Vppd, 2 MHz, 10 MHz range, 1.08 V | -92.6 (slow_cold) | -88.3 | -81.7 (slow_hot) | dB |
+| Largest deviation from Butterworth up to 1.5 fc, 20 MHz range | shape_20m | | 0.070 (tt) | 0.070 | 0.372 (slow_hot) | dB |
+| Largest deviation from Butterworth up to 1.5 fc, 10 MHz range | shape_10m | | 0.020 (slow_cold) | 0.035 | 0.144 (fast_cold) | dB |
+| THD | thd, thd_stretch | 0.6 Vppd, 2 MHz, 10 MHz range, 1.08 V | -91.8 (slow_cold) | -87.8 | -81.9 (slow_hot) | dB |
 | Output noise, 1 kHz to 20 MHz, estimate from .noise | noise | 20 MHz range, code by sweep | 161 (fast_cold) | 197 | 247 (slow_hot) | uVrms |
 | Output offset, three sigma of 30 mismatch samples | offset | no offset trim | 6.72 (fast_cold) | 6.82 | 6.96 (slow_hot) | mV |
-| Supply power | power | tt, 1.2 V, 27 C, idle | | 16.9 | | mW |
-| 15 MHz tone, 20 MHz over 10 MHz range | function, function_typical | transient with a range change | 13.6 (slow_hot) | 13.9 | 14.0 (slow_cold) | dB |
-| Output common-mode settling after a range change | range_change_settling | within 5 mV | 15.0 (slow_cold) | 21.5 | 23.0 (slow_hot) | ns |
-| Differential loop phase margin | stability_dm | both amplifiers and ranges, codes 0 and 15 | 56.9 (fast_cold) | 62.1 | 67.3 (slow_cold) | deg |
-| Common-mode loop phase margin | stability_cm | both amplifiers and ranges, codes 0 and 15 | 60.4 (fast_cold) | 64.2 | 67.9 (slow_hot) | deg |
-| Start-up time | startup | supply ramp to output common mode within 10 mV | 2.06 (fast_cold) | 2.91 | 3.55 (slow_hot) | us |
-| Output common mode after start-up, against vdd/2 | startup_common_mode | worst biquad | -25.4 (slow_cold) | 9.2 | 11.6 (fast_cold) | mV |
-| vcm against vdd/2 | vcm_error | idle | -13.4 (slow_cold) | 1.1 | 5.6 (slow_hot) | mV |
+| Supply power | power | tt, 1.2 V, 27 C, idle | | 16.98 | | mW |
+| 15 MHz tone, 20 MHz over 10 MHz range | function, function_typical | transient with a range change | 13.7 (slow_hot) | 13.9 | 14.0 (slow_cold) | dB |
+| Output common-mode settling after a range change | range_change_settling | within 5 mV | 1.0 (tt) | 1.0 | 1.5 (slow_cold) | ns |
+| Differential loop phase margin | stability_dm | both amplifiers and ranges, codes 0 and 15 | 56.9 (fast_cold) | 61.8 | 66.7 (slow_cold) | deg |
+| Common-mode loop phase margin | stability_cm | both amplifiers and ranges, codes 0 and 15 | 60.6 (fast_cold) | 64.3 | 67.9 (slow_hot) | deg |
+| Start-up time | startup | supply ramp to output common mode within 10 mV | 1.98 (fast_cold) | 2.60 | 3.21 (slow_hot) | us |
+| Output common mode after start-up, against vdd/2 | startup_common_mode | worst biquad | -7.8 (slow_cold) | 15.0 | 16.6 (fast_cold) | mV |
+| vcm against vdd/2 | vcm_error | idle | 2.2 (slow_hot) | 7.0 | 7.0 (tt) | mV |
+| Smallest break-before-make gap of the bank drive | driver_gap | every group, both edges | 177 (fast_cold) | 271 | 438 (slow_hot) | ps |
+| Comparator offset, three sigma of 30 mismatch samples | comparator_offset | tt, slow ramp | | 2.38 | | mV |
 
-The limits are those of the specification and of the project's own rows: cutoff within 5 %, gain within 0.5 dB, peaking at most 0.5 dB, attenuation at least 60 dB, shape at most 0.5 dB, THD at most -46 dB (stretch -55 dB), noise at most 300 uVrms, offset within 15 mV, power at most 25 mW, function at least 10 dB, settling at most 200 ns (stretch), phase margins at least 45 deg, start-up at most 5 us, start-up common mode within 50 mV and vcm within 20 mV. Every row is met at every corner. The drawn amplifier alone, closed in biquad 2's network at code 15 of the 10 MHz range, has a phase margin of 57.0 deg to 66.8 deg over the corners (signoff/amp.toml, same CI run).
+The limits are those of the specification and of the project's own rows: cutoff within 5 %, calibration margin at most 5 %, gain within 0.5 dB, peaking at most 0.5 dB, attenuation at least 60 dB, shape at most 0.5 dB, THD at most -46 dB (stretch -55 dB), noise at most 300 uVrms, offset within 15 mV, power at most 25 mW, function at least 10 dB, settling at most 200 ns (stretch), phase margins at least 45 deg, start-up at most 5 us, start-up common mode within 50 mV, vcm within 20 mV, break-before-make gap at least 0 and comparator offset within 3 mV. Every row is met at every corner. The co-simulated rounding check is not met (section 5.4). The drawn amplifier alone, closed in biquad 2's network at code 15 of the 10 MHz range, has a phase margin of 57.0 deg to 66.8 deg over the corners (signoff/amp.toml).
 
 ## 5. Trim and calibration
 
-### 5.1 Untrimmed spread and the codes picked
+### 5.1 Calibration sensor
 
-The untrimmed cutoff (code 7) and the codes picked at each corner are given below. The sweep code is the one whose -3 dB frequency lies nearest the target, the logic code is the one that rc_calibration picks from the replica RC of the corner, and the replica ratio is the RC product of one rppd resistor and one cap_cmim unit over its value at tt. Source: the ac and model benches of the same CI run, transistors with the extracted amplifier.
+The trim is set on chip by rc_calibration around rc_sensor, which holds the replica rc_replica and its comparator cal_comparator. R_rep is a string of 72 units of the filter's 2 kohm rppd resistor (144 kohm at tt), so sheet resistance, end resistance and temperature coefficient track the filter's resistors. It charges the node ramp onto a cap_cmim bank of biquad 2's shunt-bank unit (0.576 pF at typical): 15 fixed units, a part unit of 0.34 and binary groups of 1, 2, 4 and 8 units switched by trial[3:0]. An off group's plate is tied to ramp, so it holds no charge, and the replica has no pull-down. The threshold vth is 17/27 of vdd from a 27-unit rppd divider (18 uA to 27 uA), decoupled by 2 pF. cal_comparator is a StrongARM latch behind complementary sampling switches with 0.6 pF hold capacitors, followed by an SR latch. It decides on every rising clock edge and draws no static current. Its sampling capacitors load ramp like about 1.1 units, which complete the fixed part to about 16.5 units, so the search rounds to the nearest code.
 
-| Corner | fc at code 7, 20 MHz range | fc at code 7, 10 MHz range | Sweep code | Replica ratio | Logic code | Replica ratio at -40 C | Code picked at -40 C | fc_cold_code, 20 MHz / 10 MHz |
-|---|---|---|---|---|---|---|---|---|
-| tt | 19.99 MHz (-0.06 %) | 9.984 MHz (-0.16 %) | 7 | 1.000 | 7 | 0.993 | 7 | -0.06 % / -0.16 % |
-| slow_cold | 16.70 MHz (-16.5 %) | 8.346 MHz (-16.5 %) | 3 | 1.195 | 3 | 1.195 | 3 | +0.26 % / -0.02 % |
-| slow_hot | 16.19 MHz (-19.0 %) | 8.102 MHz (-19.0 %) | 2 | 1.225 | 3 | 1.195 | 3 | -2.84 % / -3.01 % |
-| fast_cold | 24.83 MHz (+24.2 %) | 12.39 MHz (+23.9 %) | 13 | 0.809 | 13 | 0.809 | 13 | -0.81 % / -0.86 % |
+The logic reads the comparator through a two-flop synchronizer, so the decision that it uses is that of the clock edge 99 clocks (1.98 us) after the release of the replica, and the comparator holds the ramp as it stood its aperture (3.6 ns at tt) before that edge. R_rep and the units are set so that the replica crosses vth at that instant with about 24 units at tt, and the fixed part is centred on the filter's own ideal codes (doc/notes/rc_replica.md, section 4).
 
-The sweep picks the same code in both ranges at every corner, because bank B scales with bank A.
+### 5.2 Codes picked and calibrated cutoffs
 
-The calibrated cutoffs (rows cutoff_calibrated_10m and cutoff_calibrated_20m, within 5 %) are in section 4. At slow_hot the logic picks code 3 where the sweep picks code 2, because the ideal code of the replica (2.60) and that of the filter (about 2.4, from the cutoffs at codes 2 and 3) lie on either side of the half-way point. A code picked at -40 C and held at the corner's temperature gives the cutoff error fc_cold_code in the table. It equals the calibrated error at every corner, because the replica ratio moves by only 2.5 % between -40 C and 125 C on the wcs passives.
+The following table gives the codes at each corner. The sweep code is the one whose -3 dB frequency lies nearest the target (ac bench), and the calibrated code is the one that rc_calibration, running in Icarus through ngspice's d_cosim, picks from the transistor sensor (calibration bench). The ideal codes are the fractional codes at which the filter's cutoff meets its target and at which the sensor rounds (calibration_margin bench). Source: the CI run on 9ebde7f, transistors with the extracted amplifier.
 
-### 5.2 Calibration sequence
+| Corner | Sweep code | Calibrated code | Filter ideal code, 20 MHz / 10 MHz | Sensor ideal code | Calibrated error, 20 MHz / 10 MHz | Worst die within half a step |
+|---|---|---|---|---|---|---|
+| tt | 7 | 7 | 6.983 / 6.960 | 6.920 | -0.07 % / -0.16 % | 3.13 % |
+| slow_cold | 3 | 3 | 3.049 / 2.986 | 3.031 | +0.25 % / -0.07 % | 3.55 % |
+| slow_hot | 2 | 3 | 2.426 / 2.379 | 2.447 | -2.84 % / -3.01 % | 3.50 % |
+| fast_cold | 13 | 13 | 12.752 / 12.731 | 12.760 | -0.81 % / -0.86 % | 2.32 % |
 
-A search starts after reset and on each rising edge of cal_req. For each bit, most significant first, the logic sets the trial bit, discharges the replica for 25 clocks, releases it for 100 clocks plus two clocks of comparator synchronizer, and keeps the bit when rc_fast is high. The replica's bank holds 16.5 + trial units, so its threshold lies half a step below each code and the search rounds to the nearest code. A search takes 508 clocks (10.16 us at 50 MHz) from the request edge, and 509 clocks from the release of reset. A request during a search restarts it. trim loads from the result only on cal_apply, which the radar's sequencer must give in a gap between chirps, so the filter's code never changes during a chirp or follows the trials. Reset sets trim to 7, trial to 0, rc_reset high and cal_busy and cal_done low.
+A search takes 10.17 us from the release of reset at every corner. At slow_hot the search picks code 3 where the sweep picks code 2, because the filter's ideal code lies 0.07 code below the half-way point 2.5 and the sensor's 0.05 code below it in the other range. The worst-die column is the calibration_margin row: the largest calibrated error over a global RC shift of half a step either way about the corner, with the comparator threshold moved by plus and minus 3 mV. The budget of that error is compared with the measured terms below.
 
-### 5.3 Logic verification and implementation
+| Term | Budget | Measured | Source |
+|---|---|---|---|
+| rounding, half of the largest step (code 2, 1/19) | 2.6 % | 2.6 % | unit count |
+| sensor against filter, after centring | 0.6 % | 0.07 code, 0.36 % at slow_hot | calibration_margin, code gaps |
+| comparator offset, three sigma | 0.75 % | 2.38 mV, 0.60 % | comparator_offset, 30 samples at tt |
+| non-linearity of the filter and replica banks | 0.55 % | 0.077 step (filter, 10 MHz range, slow_hot) and 0.024 step (replica), 0.53 % | calibration_margin |
+| sampling instant, comparator aperture and delay | 0.3 % | aperture 2.0 ns to 4.3 ns, 0.1 % to 0.2 % | comparator_offset deck, nominal |
+| sum | 4.8 % | worst die 3.55 % (slow_cold) | calibration_margin |
+
+The filter's own steps in the 10 MHz range deviate by up to 0.077 step, over its 0.05-step share, and are open in signoff/pending. The co-simulated rounding check of section 5.4 shows a further effect that the standalone crossings of the margin bench do not contain.
+
+### 5.3 Drift and recalibration
+
+At a fixed code the cutoff falls by about 0.024 % per degree, because the rppd resistors rise with temperature. The following table gives the code picked at -40 C and held at 125 C, with its cutoff errors, from the calibration bench (the code at -40 C follows from the sensor's crossings at -40 C by the search rule, and equals the co-simulated code at the two cold corners).
+
+| Corner | Code at the corner | Code at -40 C | Error at 125 C with the -40 C code, 20 MHz / 10 MHz |
+|---|---|---|---|
+| tt | 7 | 7 | -2.46 % / -2.26 % |
+| slow_cold | 3 | 3 | -2.84 % / -3.01 % |
+| slow_hot | 3 | 3 | -2.84 % / -3.01 % |
+| fast_cold | 13 | 13 | -4.81 % / -3.69 % |
+
+Both ranges always use the same code, because bank B follows the same trim bits, but one code can serve the two ranges differently by up to 1.1 % (fast_cold at 125 C). The code picked at -40 C is the code picked at the corner's temperature at every corner, but held over 165 C it drifts to -4.81 % at fast_cold, close to the limit. With the worst-die error of 3.55 %, the radar must recalibrate whenever the die temperature has moved by more than 60 C since the last search. A search takes 10.2 us and can run in any gap between chirps (section 5.4). The crossings, which combine the MOS corners with other passives, supply and temperature, are in doc/notes/crossings.md.
+
+### 5.4 Calibration sequence
+
+A search starts after reset and on each rising edge of cal_req. For each bit, most significant first, the logic sets the trial bit, discharges the replica for 25 clocks, releases it for 100 clocks plus two clocks of comparator synchronizer, and keeps the bit when rc_fast is high. The replica node holds 16.5 + trial units with the comparator's load, so its threshold lies half a step below each code and the search rounds to the nearest code. A search takes 508 clocks (10.16 us at 50 MHz) from the request edge, and 509 clocks from the release of reset. A request during a search restarts it. trim loads from the result only on cal_apply, which the radar's sequencer must give in a gap between chirps, so the filter's code never changes during a chirp or follows the trials. Reset sets trim to 7, trial to 0, rc_reset high and cal_busy and cal_done low.
+
+The rounding was checked by co-simulated searches at tt with the replica moved by a capacitor on ramp to 0.04 code either side of the half-way point 6.5, as the standalone crossings of the sensor place it. Both searches picked code 6, where 6 and 7 are due, so the check (row calibration_rounding) is not met: the search decides more than 0.04 code (3.3 ns) later than the standalone crossings predict, after the comparator's 3.6 ns aperture has been allowed for. An earlier form of the comparator, with PMOS-only sampling switches, left charge on its hold capacitor from one bit to the next and decided 0.45 code early. The remaining cause is not traced, and the row stays open (doc/notes/rc_replica.md, section 6).
+
+### 5.5 Logic verification and implementation
 
 The logic was checked as listed below. The bench and reset figures come from the same CI run, in Icarus 13.
 
@@ -166,12 +198,13 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/biquad2_feedback_unit.patch | biquad 2 takes the feedback-bank units of biquad 1, as a copied instance line would | cutoff_calibrated_20m |
+| tests/faults/biquad2_feedback_unit.patch | biquad 2 takes the feedback-bank units of biquad 1, as a copied instance line would | cutoff_20m |
 | tests/faults/driver_trim_bits_crossed.patch | trim2 and trim3 crossed inside range_trim_driver, which moves the model's fitted code 7 | model_cutoff_20m |
 | tests/faults/amp_layout_rz_open.patch | the via stack from the nulling resistors to the output line left out of the amplifier layout | lvs (signoff/amp.toml) |
 | tests/faults/calibration_wrong_sense.patch | the last bit of the search kept on the wrong comparator sense | calibration_bench |
+| tests/faults/calibration_comparator_swapped.patch | the comparator's inputs swapped in the hook-up of the replica (spice/rc_sensor.spice) | cutoff_calibrated_20m |
 
-In the CI run on 7173049 the logic fault gave 127 failures of calibration_bench, and the driver fault moved model_cutoff_20m to between -7.9 % and +7.1 % at the four corners. The biquad 2 fault was then judged by cutoff_20m, which it failed, and its run took 24 minutes because the ac bench's trim search at slow_hot converges slowly with it. It is now judged by cutoff_calibrated_20m, which the CI run on 418abea found between -40.0 % and -41.7 % at the four corners with the fault. That run gave the same figures as the run on 7173049 for every row, and the same catches for the other faults. The layout fault fails LVS in every CI run of signoff/amp.toml.
+In the CI run on 9ebde7f every fault was caught. The biquad 2 fault moved cutoff_20m to -31.2 % at slow_hot (three corners outside 5 %), and with the bracketing trim search its ac runs took under 5 minutes instead of the 24 minutes of the full search. The driver fault moved model_cutoff_20m to between -7.8 % and +7.1 %, the logic fault gave 127 failures of calibration_bench, and the comparator-swap fault drove the search to an end code, which put cutoff_calibrated_20m between -39.3 % and +75.4 % at the four corners. The layout fault fails LVS in signoff/amp.toml.
 
 ## 8. Plots
 
@@ -199,9 +232,12 @@ The response, cutoff and noise curves were drawn by `make datasheet RUN=FOLDER` 
 
 ## 9. Not run and open
 
-- The replica RC, its discharge switch and its comparator are not drawn as transistors. The model bench takes the replica's RC from the kit's rppd and cap_cmim at each corner, and the logic benches use a behavioural replica with an ideal comparator, so comparator offset and delay are not covered.
-- No transistor simulation runs the calibration logic against the filter. The logic's code is applied to the transistors by the model bench.
-- Only the amplifier is drawn. The banks, driver, bias cells and resistors are simulated as schematics with estimated wire loads.
-- The reference cascode of bias_mirror runs linear at the hot corners, and the operating point at ss, -40 C needs the solver option noopiter (signoff/pending).
-- THD against amplitude on the transistors was run at one point only (0.6 Vppd). The model's THD rests on a hard clip.
+- The co-simulated rounding check is not met (section 5.4), and the margin bench rests on standalone crossings of the sensor, which the search does not reproduce exactly.
+- The filter's steps in the 10 MHz range deviate by up to 0.077 step, and the replica's by 0.078 step at the fast hot crossing with bcs passives, over the 0.05 step of the calibration budget.
+- During start-up biquad 1 oscillates at about 100 MHz for about 1 us while its outputs sit at the rail (doc/notes/startup_oscillation.md). The start-up rows are met.
+- Only the amplifier is drawn. The banks, driver, bias cells, resistors, replica and comparator are simulated as schematics with estimated wire loads.
+- The reference cascode of bias_mirror runs linear at the hot corners (signoff/pending).
+- The calibration bench was run at the four corners. Its drift at the crossings comes from runs outside CI (doc/notes/crossings.md).
+- THD against amplitude on the transistors was run at one point only (0.6 Vppd). The model's THD rests on a hard clip, and its offset and noise are not those of the transistors (design review finding 22, not built yet).
 - The model was run in Icarus only.
+- CI takes 29 minutes on 8 cores, against the 20-minute aim of the plan (README, section 6).
