@@ -24,7 +24,9 @@ case $crossing in
 esac
 [ -s "$cells" ] || { echo "run_crossing_command: no cell netlist $cells" >&2; exit 2; }
 
-folder=$root/build/crossings/$crossing/$(basename "${1##* }" .py)
+script=$(printf '%s\n' "$@" | grep -m1 -E '\.(py|sh)$' || true)
+[ -n "$script" ] || { echo "run_crossing_command: no script in the command" >&2; exit 2; }
+folder=$root/build/crossings/$crossing/$(basename "${script%.*}")
 rm -rf "$folder"
 mkdir -p "$folder"
 cat > "$folder/header.spice" <<HEADER

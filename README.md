@@ -57,7 +57,7 @@ amp_bias_filter takes ibp, ibo and ibn and returns nb, no and pb through rppd an
 
 ## 3. Results
 
-The following table gives every row of the specification and of the project's own at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold. Both amplifiers are the netlist extracted from the drawn layout (capacitance only), and every other cell, rc_replica and cal_comparator included, is its schematic, so the sign-off labels each row "met on the schematic". Every figure comes from the CI run of `signoff run signoff/addaf.toml` in a fresh clone on commit 9ebde7f. Noise is an estimate from .noise. The model rows compare the model with the transistors of the same run, and the logic rows come from Icarus and the stock OpenROAD flow.
+The following table gives every row of the specification and of the project's own at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold. Both amplifiers are the netlist extracted from the drawn layout (capacitance only), and every other cell, rc_replica and cal_comparator included, is its schematic, so the sign-off labels each row "met on the schematic". Every figure comes from the CI run of `signoff run signoff/addaf.toml` in a fresh clone on commit b034075. Noise is an estimate from .noise. The model rows compare the model with the transistors of the same run, and the logic rows come from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
@@ -82,11 +82,11 @@ The following table gives every row of the specification and of the project's ow
 | startup_common_mode (own row), worst biquad against vdd/2 | within ±50 mV | 15.0 mV | 16.6 mV (fast_cold) | startup |
 | vcm_error (own row), vcm against vdd/2 | within ±20 mV | 7.0 mV | 7.0 mV (tt) | power |
 | driver_gap (own row), smallest break-before-make gap of any bank group | at least 0 ps | 271 ps | 177 ps (fast_cold) | driver |
-| cutoff_calibrated_20m (own row), code from the co-simulated search on the transistor replica and comparator | within ±5 % | -0.07 % | -2.84 % (slow_hot) | calibration |
-| cutoff_calibrated_10m (own row) | within ±5 % | -0.16 % | -3.01 % (slow_hot) | calibration |
-| calibration_margin (own row), worst calibrated error of a die whose RC lies within half a step of the corner, threshold moved by 3 mV | at most 5 % | 3.13 % | 3.55 % (slow_cold) | calibration_margin |
-| comparator_offset (own row), three sigma of 30 mismatch samples | within ±3 mV | 2.38 mV | tt only | comparator_offset |
-| calibration_rounding (own row), searches 0.04 code either side of a half-way point | both codes right | missed (7 and 7, where 6 and 7 are due) | tt only, open in signoff/pending | calibration_rounding |
+| cutoff_calibrated_20m (own row), code from the co-simulated search on the transistor replica and comparator | within ±5 % | -0.07 % | +2.22 % (slow_hot) | calibration |
+| cutoff_calibrated_10m (own row) | within ±5 % | -0.16 % | +1.92 % (slow_hot) | calibration |
+| calibration_margin (own row), worst calibrated error of a die whose RC lies within half a step of the corner, threshold moved by 3 mV | at most 5 % | 3.24 % | 4.08 % (slow_cold) | calibration_margin |
+| comparator_offset (own row), three sigma of 30 mismatch samples about the mean | within ±3 mV | -2.83 mV to +3.01 mV, missed, open in signoff/pending | tt only | comparator_offset |
+| calibration_rounding (own row), searches 0.04 code either side of a half-way point | both codes right | missed (6 and 6, where 6 and 7 are due) | tt only, open in signoff/pending | calibration_rounding |
 | model_cutoff_20m, model against transistors at the swept code | within ±3 % | -0.47 % | -0.79 % (slow_hot) | model |
 | model_cutoff_10m | within ±3 % | -0.16 % | -0.27 % (slow_hot) | model |
 | calibration_bench, failures of the self-checking bench (Icarus) | 0 | 0 | tt only | calibration_bench |
@@ -95,9 +95,9 @@ The following table gives every row of the specification and of the project's ow
 | calibration_hold_slow, calibration_hold_fast | at least 0 ns | 0.335 ns, 0.113 ns | flow corners | calibration_flow |
 | calibration_derate, calibration_routing | at least 5 %, no violation | 5.00 %, 0 | | calibration_flow |
 
-The run ends SIGNOFF OPEN: every row is met at every corner except calibration_rounding, which stands in signoff/pending with its analysis (doc/notes/rc_replica.md, section 6). All five planted faults are caught: the biquad 2 fault by cutoff_20m (-31.2 % at slow_hot), the driver fault by model_cutoff_20m (-7.8 % to +7.1 %), the logic fault by calibration_bench (127 failures), the comparator-swap fault by cutoff_calibrated_20m (-39.3 % to +75.4 %), and the layout fault by LVS in signoff/amp.toml.
+The run ends SIGNOFF OPEN: every row is met at every corner except calibration_rounding and comparator_offset, which stand in signoff/pending with their analysis (doc/notes/rc_replica.md, section 6, and doc/notes/cal_comparator.md). All five planted faults are caught: the biquad 2 fault by cutoff_20m (-31.2 % at slow_hot), the driver fault by model_cutoff_20m (-7.8 % to +7.1 %), the logic fault by calibration_bench (127 failures), the comparator-swap fault by cutoff_calibrated_20m (-39.3 % to +75.4 %), and the layout fault by LVS in signoff/amp.toml.
 
-The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the CI run on b1209ac (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist. The amplifier has not changed since, and the CI run on 9ebde7f ends SIGNOFF PASS for it again.
+The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the CI run on b1209ac (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist. The amplifier has not changed since, and the CI run on b034075 ends SIGNOFF PASS for it again.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -150,25 +150,25 @@ The design notes under doc/notes/ record operating points, sizing choices and ev
 
 ## 6. Simulation time
 
-CI took 63 minutes in a fresh clone on 8 cores before the operating point was mended, and takes 29 minutes now, against the 20-minute aim of the plan (open in signoff/pending). The whole-filter operating point converges by dynamic gmin stepping in 4 s to 8 s instead of source stepping in 21 s to 45 s (doc/notes/operating_point_cost.md), and `make sim` takes 66 s instead of 25 minutes. The following table gives each bench's wall time per corner in the CI run on 9ebde7f, with 8 benches sharing the 8 cores, against the figures recorded for the run before the change. Only the figures in the last column were recorded for the earlier run, and its run folders were not kept.
+CI took 63 minutes in a fresh clone on 8 cores before the operating point was mended, and takes 24 minutes now (1,454 s for `make test` in the CI run on b034075), against the 20-minute aim of the plan (open in signoff/pending). The whole-filter operating point converges by dynamic gmin stepping in 4 s to 8 s instead of source stepping in 21 s to 45 s (doc/notes/operating_point_cost.md), and `make sim` takes 66 s instead of 25 minutes. The following table gives each bench's wall time per corner in the CI run on b034075, with 8 benches sharing the 8 cores (and, in its first 17 minutes, four calibration runs of doc/notes/crossings.md at the lowest priority), against the figures recorded for the run before the change. Only the figures in the last column were recorded for the earlier run, and its run folders were not kept.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | Before |
 |---|---|---|---|---|---|
-| ac | 56 s | 121 s | 132 s | 134 s | 20 min at tt, 24 min at slow_hot |
-| thd | 156 s | 189 s | 187 s | 193 s | |
-| noise | 30 s | 55 s | 70 s | 54 s | |
-| offset, 30 samples each | 78 s | 49 s | 39 s | 42 s | two samples fell back to a transient operating point |
-| power | 34 s | 34 s | 31 s | 37 s | |
-| function | 100 s | 129 s | 149 s | 137 s | 20 min at slow_hot |
-| stability | 107 s | 111 s | 135 s | 108 s | 24 min at slow_hot |
-| startup | 483 s | 674 s | 43 s | 43 s | |
-| driver | 14 s | 13 s | 13 s | 14 s | new |
-| model | 81 s | 81 s | 78 s | 80 s | about 4 min |
-| calibration | 354 s | 299 s | 327 s | 302 s | new |
-| calibration_margin | 304 s | 246 s | 224 s | 215 s | new |
-| calibration_rounding | 262 s | | | | new |
-| comparator_offset, 30 samples | 153 s | | | | new |
-| calibration_flow | 60 s | | | | |
+| ac | 45 s | 94 s | 103 s | 101 s | 20 min at tt, 24 min at slow_hot |
+| thd | 127 s | 155 s | 153 s | 153 s | |
+| noise | 25 s | 42 s | 59 s | 54 s | |
+| offset, 30 samples each | 67 s | 43 s | 36 s | 37 s | two samples fell back to a transient operating point |
+| power | 32 s | 36 s | 30 s | 33 s | |
+| function | 95 s | 118 s | 135 s | 125 s | 20 min at slow_hot |
+| stability | 100 s | 106 s | 126 s | 105 s | 24 min at slow_hot |
+| startup | 355 s | 479 s | 41 s | 42 s | |
+| driver | 12 s | 12 s | 12 s | 11 s | new |
+| model | 81 s | 88 s | 81 s | 86 s | about 4 min |
+| calibration | 214 s | 164 s | 206 s | 176 s | new |
+| calibration_margin | 167 s | 166 s | 161 s | 166 s | new |
+| calibration_rounding | 374 s | | | | new |
+| comparator_offset, 30 samples | 115 s | | | | new |
+| calibration_flow | 73 s | | | | |
 
-The specification benches took 1,194 s together and the fault runs 485 s, of which the comparator-swap fault, which repeats the calibration bench at every corner, took 484 s. Two benches set the length. The startup bench takes 11 minutes at slow_cold under load because biquad 1 oscillates while its outputs sit at the rail during start-up, which needs 8,600 time points in one microsecond (doc/notes/startup_oscillation.md). The calibration bench spends about 3 minutes of each corner in the co-simulated search, whose comparator evaluates at every one of its 509 clocks.
+The specification benches took 976 s together and the fault runs 419 s, set by the comparator-swap fault, which repeats the calibration bench at every corner. Two benches set the length. The startup bench takes 6 to 8 minutes at tt and slow_cold under load because biquad 1 oscillates while its outputs sit at the rail during start-up, which needs 8,600 time points in one microsecond (doc/notes/startup_oscillation.md), and it starts only after the benches of the rows ahead of it. The calibration bench spends about 3 minutes of each corner in the co-simulated search, whose comparator evaluates at every one of its 509 clocks.
 

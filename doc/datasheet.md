@@ -68,15 +68,15 @@ THD is given at 1.08 V and power at tt only.
 
 ## 4. Electrical characteristics
 
-The following table gives every row over the four corners, after trim at the code that a sweep picks, or at the code of the co-simulated calibration where the row says so. The source is the transistor netlist with both amplifiers extracted from their drawn layout (capacitance only) and every other cell as its schematic. Every figure comes from the CI run of `signoff run signoff/addaf.toml` on commit 9ebde7f. Output noise is an estimate from .noise.
+The following table gives every row over the four corners, after trim at the code that a sweep picks, or at the code of the co-simulated calibration where the row says so. The source is the transistor netlist with both amplifiers extracted from their drawn layout (capacitance only) and every other cell as its schematic. Every figure comes from the CI run of `signoff run signoff/addaf.toml` on commit b034075. Output noise is an estimate from .noise.
 
 | Parameter | Row | Condition | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|---|---|
 | -3 dB cutoff error, 20 MHz range | cutoff_20m | code by sweep | -0.82 (fast_cold) | -0.05 | +2.24 (slow_hot) | % |
 | -3 dB cutoff error, 10 MHz range | cutoff_10m | code by sweep | -0.88 (fast_cold) | -0.15 | +1.93 (slow_hot) | % |
-| -3 dB cutoff error, 20 MHz range | cutoff_calibrated_20m | code by the co-simulated search | -2.84 (slow_hot) | -0.07 | +0.25 (slow_cold) | % |
-| -3 dB cutoff error, 10 MHz range | cutoff_calibrated_10m | code by the co-simulated search | -3.01 (slow_hot) | -0.16 | -0.07 (slow_cold) | % |
-| Worst calibrated error of a die within half a step of the corner's RC | calibration_margin | threshold moved by 3 mV | 2.32 (fast_cold) | 3.13 | 3.55 (slow_cold) | % |
+| -3 dB cutoff error, 20 MHz range | cutoff_calibrated_20m | code by the co-simulated search | -0.81 (fast_cold) | -0.07 | +2.22 (slow_hot) | % |
+| -3 dB cutoff error, 10 MHz range | cutoff_calibrated_10m | code by the co-simulated search | -0.86 (fast_cold) | -0.16 | +1.92 (slow_hot) | % |
+| Worst calibrated error of a die within half a step of the corner's RC | calibration_margin | threshold moved by 3 mV | 2.79 (fast_cold) | 3.24 | 4.08 (slow_cold) | % |
 | Passband gain, 20 MHz range | gain_20m | 100 kHz | -0.055 (fast_cold) | -0.038 | -0.013 (slow_cold) | dB |
 | Passband gain, 10 MHz range | gain_10m | 100 kHz | -0.055 (fast_cold) | -0.038 | -0.013 (slow_cold) | dB |
 | Peaking, 20 MHz range | peaking_20m | | 0.000 | 0.005 | 0.151 (slow_hot) | dB |
@@ -97,9 +97,9 @@ The following table gives every row over the four corners, after trim at the cod
 | Output common mode after start-up, against vdd/2 | startup_common_mode | worst biquad | -7.8 (slow_cold) | 15.0 | 16.6 (fast_cold) | mV |
 | vcm against vdd/2 | vcm_error | idle | 2.2 (slow_hot) | 7.0 | 7.0 (tt) | mV |
 | Smallest break-before-make gap of the bank drive | driver_gap | every group, both edges | 177 (fast_cold) | 271 | 438 (slow_hot) | ps |
-| Comparator offset, three sigma of 30 mismatch samples | comparator_offset | tt, slow ramp | | 2.38 | | mV |
+| Comparator offset, mean and three sigma of 30 mismatch samples | comparator_offset | tt, slow ramp | -2.83 | 0.09 | +3.01 | mV |
 
-The limits are those of the specification and of the project's own rows: cutoff within 5 %, calibration margin at most 5 %, gain within 0.5 dB, peaking at most 0.5 dB, attenuation at least 60 dB, shape at most 0.5 dB, THD at most -46 dB (stretch -55 dB), noise at most 300 uVrms, offset within 15 mV, power at most 25 mW, function at least 10 dB, settling at most 200 ns (stretch), phase margins at least 45 deg, start-up at most 5 us, start-up common mode within 50 mV, vcm within 20 mV, break-before-make gap at least 0 and comparator offset within 3 mV. Every row is met at every corner. The co-simulated rounding check is not met (section 5.4). The drawn amplifier alone, closed in biquad 2's network at code 15 of the 10 MHz range, has a phase margin of 57.0 deg to 66.8 deg over the corners (signoff/amp.toml).
+The limits are those of the specification and of the project's own rows: cutoff within 5 %, calibration margin at most 5 %, gain within 0.5 dB, peaking at most 0.5 dB, attenuation at least 60 dB, shape at most 0.5 dB, THD at most -46 dB (stretch -55 dB), noise at most 300 uVrms, offset within 15 mV, power at most 25 mW, function at least 10 dB, settling at most 200 ns (stretch), phase margins at least 45 deg, start-up at most 5 us, start-up common mode within 50 mV, vcm within 20 mV, break-before-make gap at least 0 and comparator offset within 3 mV. Every row is met at every corner except comparator_offset, whose three sigma reaches 3.01 mV (sigma 0.97 mV), and the co-simulated rounding check (section 5.4). Both stand in signoff/pending. The drawn amplifier alone, closed in biquad 2's network at code 15 of the 10 MHz range, has a phase margin of 57.0 deg to 66.8 deg over the corners (signoff/amp.toml).
 
 ## 5. Trim and calibration
 
@@ -111,25 +111,25 @@ The logic reads the comparator through a two-flop synchronizer, so the decision 
 
 ### 5.2 Codes picked and calibrated cutoffs
 
-The following table gives the codes at each corner. The sweep code is the one whose -3 dB frequency lies nearest the target (ac bench), and the calibrated code is the one that rc_calibration, running in Icarus through ngspice's d_cosim, picks from the transistor sensor (calibration bench). The ideal codes are the fractional codes at which the filter's cutoff meets its target and at which the sensor rounds (calibration_margin bench). Source: the CI run on 9ebde7f, transistors with the extracted amplifier.
+The following table gives the codes at each corner. The sweep code is the one whose -3 dB frequency lies nearest the target (ac bench), and the calibrated code is the one that rc_calibration, running in Icarus through ngspice's d_cosim, picks from the transistor sensor (calibration bench). The ideal codes are the fractional codes at which the filter's cutoff meets its target and at which the sensor rounds (calibration_margin bench). Source: the CI run on b034075, transistors with the extracted amplifier.
 
 | Corner | Sweep code | Calibrated code | Filter ideal code, 20 MHz / 10 MHz | Sensor ideal code | Calibrated error, 20 MHz / 10 MHz | Worst die within half a step |
 |---|---|---|---|---|---|---|
-| tt | 7 | 7 | 6.983 / 6.960 | 6.920 | -0.07 % / -0.16 % | 3.13 % |
-| slow_cold | 3 | 3 | 3.049 / 2.986 | 3.031 | +0.25 % / -0.07 % | 3.55 % |
-| slow_hot | 2 | 3 | 2.426 / 2.379 | 2.447 | -2.84 % / -3.01 % | 3.50 % |
-| fast_cold | 13 | 13 | 12.752 / 12.731 | 12.760 | -0.81 % / -0.86 % | 2.32 % |
+| tt | 7 | 7 | 6.983 / 6.960 | 6.892 | -0.07 % / -0.16 % | 3.24 % |
+| slow_cold | 3 | 3 | 3.049 / 2.986 | 2.927 | +0.25 % / -0.07 % | 4.08 % |
+| slow_hot | 2 | 2 | 2.426 / 2.379 | 2.516 | +2.22 % / +1.92 % | 3.84 % |
+| fast_cold | 13 | 13 | 12.752 / 12.731 | 12.614 | -0.81 % / -0.86 % | 2.79 % |
 
-A search takes 10.17 us from the release of reset at every corner. At slow_hot the search picks code 3 where the sweep picks code 2, because the filter's ideal code lies 0.07 code below the half-way point 2.5 and the sensor's 0.05 code below it in the other range. The worst-die column is the calibration_margin row: the largest calibrated error over a global RC shift of half a step either way about the corner, with the comparator threshold moved by plus and minus 3 mV. The budget of that error is compared with the measured terms below.
+A search takes 10.17 us from the release of reset at every corner, and it picks the sweep's code at every corner. At slow_hot both the filter's ideal code (2.43 and 2.38) and the sensor's (2.52) lie near the half-way point 2.5, so a die a little slower than that corner can take code 3 and land near -3 % (section 5.3). The worst-die column is the calibration_margin row: the largest calibrated error over a global RC shift of half a step either way about the corner, with the comparator threshold moved by plus and minus 3 mV. The budget of that error is compared with the measured terms below.
 
 | Term | Budget | Measured | Source |
 |---|---|---|---|
 | rounding, half of the largest step (code 2, 1/19) | 2.6 % | 2.6 % | unit count |
-| sensor against filter, after centring | 0.6 % | 0.07 code, 0.36 % at slow_hot | calibration_margin, code gaps |
-| comparator offset, three sigma | 0.75 % | 2.38 mV, 0.60 % | comparator_offset, 30 samples at tt |
+| sensor against filter, after centring | 0.6 % | 0.14 code, 0.71 % at slow_hot (10 MHz range) | calibration_margin, code gaps |
+| comparator offset, three sigma | 0.75 % | 3.01 mV, 0.75 % | comparator_offset, 30 samples at tt |
 | non-linearity of the filter and replica banks | 0.55 % | 0.077 step (filter, 10 MHz range, slow_hot) and 0.024 step (replica), 0.53 % | calibration_margin |
 | sampling instant, comparator aperture and delay | 0.3 % | aperture 2.0 ns to 4.3 ns, 0.1 % to 0.2 % | comparator_offset deck, nominal |
-| sum | 4.8 % | worst die 3.55 % (slow_cold) | calibration_margin |
+| sum | 4.8 % | worst die 4.08 % (slow_cold) | calibration_margin |
 
 The filter's own steps in the 10 MHz range deviate by up to 0.077 step, over its 0.05-step share, and are open in signoff/pending. The co-simulated rounding check of section 5.4 shows a further effect that the standalone crossings of the margin bench do not contain.
 
@@ -141,10 +141,10 @@ At a fixed code the cutoff falls by about 0.024 % per degree, because the rppd r
 |---|---|---|---|
 | tt | 7 | 7 | -2.46 % / -2.26 % |
 | slow_cold | 3 | 3 | -2.84 % / -3.01 % |
-| slow_hot | 3 | 3 | -2.84 % / -3.01 % |
+| slow_hot | 2 | 3 | -2.84 % / -3.01 % |
 | fast_cold | 13 | 13 | -4.81 % / -3.69 % |
 
-Both ranges always use the same code, because bank B follows the same trim bits, but one code can serve the two ranges differently by up to 1.1 % (fast_cold at 125 C). The code picked at -40 C is the code picked at the corner's temperature at every corner, but held over 165 C it drifts to -4.81 % at fast_cold, close to the limit. With the worst-die error of 3.55 %, the radar must recalibrate whenever the die temperature has moved by more than 60 C since the last search. A search takes 10.2 us and can run in any gap between chirps (section 5.4). The crossings, which combine the MOS corners with other passives, supply and temperature, are in doc/notes/crossings.md.
+Both ranges always use the same code, because bank B follows the same trim bits, but one code can serve the two ranges differently by up to 1.1 % (fast_cold at 125 C). The code picked at -40 C differs from the code picked at 125 C at slow_hot (3 against 2), and held over 165 C a code drifts to -4.81 % at fast_cold, close to the limit. With the worst-die error of 4.08 %, the radar must recalibrate whenever the die temperature has moved by more than 35 C since the last search, or on every request between chirps where that cannot be bounded. A search takes 10.2 us and can run in any gap between chirps (section 5.4). At the crossings, which combine the MOS corners with other passives, supply and temperature (runs outside CI, doc/notes/crossings.md), the calibrated cutoff stays within 5 %, but the code picked at -40 C and held at 125 C reaches -5.02 % in the 20 MHz range at ff with bcs passives, 1.08 V and 125 C.
 
 ### 5.4 Calibration sequence
 
@@ -175,14 +175,14 @@ The model addaf_model (rtl/addaf_model.sv) is a real-number filter at a fixed st
 
 ### 6.2 Accuracy against the transistors
 
-The model bench fits the parameters at each corner from AC runs of both sections at codes 0, 7 and 15 in both ranges, the .noise spectra at code 7, the operating point and a slow sine out to clipping, then runs the model in Icarus. The following table compares the model's -3 dB frequency at the swept code (rows model_cutoff_10m and model_cutoff_20m, within 3 %) and its integrated noise from 1 kHz to 20 MHz in the 20 MHz range with the transistors. Source: the model bench of the same CI run, extracted amplifier.
+The model bench fits the parameters at each corner from AC runs of both sections at codes 0, 7 and 15 in both ranges, the .noise spectra at code 7, the operating point and a slow sine out to clipping, then runs the model in Icarus. The following table compares the model's -3 dB frequency at the swept code (rows model_cutoff_10m and model_cutoff_20m, within 3 %) and its integrated noise from 1 kHz to 20 MHz in the 20 MHz range with the transistors. Source: the model bench of the CI run on b034075, extracted amplifier. The model bench also prints the cutoffs at the code that the logic picks from an ideal replica RC of one rppd and one cap_cmim unit (fc20_ideal_replica_err_pct), which the calibration bench's transistor sensor has replaced as the source of the calibrated rows.
 
 | Corner | Code (both ranges) | Transistor fc, 20 MHz | Model fc, 20 MHz | model_cutoff_20m | Transistor fc, 10 MHz | Model fc, 10 MHz | model_cutoff_10m | .noise at code 7 | Model noise at code 7 | Clip level |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 19.987 MHz | 19.893 MHz | -0.47 % | 9.984 MHz | 9.969 MHz | -0.16 % | 196.9 uVrms | 180.3 uVrms | 1.117 V |
-| slow_cold | 3 | 20.052 MHz | 19.972 MHz | -0.40 % | 9.998 MHz | 9.984 MHz | -0.14 % | 184.0 uVrms | 159.8 uVrms | 1.016 V |
-| slow_hot | 2 | 20.443 MHz | 20.282 MHz | -0.79 % | 10.192 MHz | 10.164 MHz | -0.27 % | 252.8 uVrms | 218.4 uVrms | 0.975 V |
-| fast_cold | 13 | 19.838 MHz | 19.799 MHz | -0.20 % | 9.914 MHz | 9.915 MHz | +0.01 % | 149.2 uVrms | 146.0 uVrms | 1.247 V |
+| tt | 7 | 19.986 MHz | 19.893 MHz | -0.47 % | 9.984 MHz | 9.968 MHz | -0.16 % | 196.8 uVrms | 180.3 uVrms | 1.114 V |
+| slow_cold | 3 | 20.049 MHz | 19.973 MHz | -0.38 % | 9.993 MHz | 9.980 MHz | -0.13 % | 183.6 uVrms | 159.7 uVrms | 1.015 V |
+| slow_hot | 2 | 20.443 MHz | 20.282 MHz | -0.79 % | 10.192 MHz | 10.165 MHz | -0.27 % | 252.9 uVrms | 218.5 uVrms | 0.975 V |
+| fast_cold | 13 | 19.837 MHz | 19.799 MHz | -0.20 % | 9.914 MHz | 9.915 MHz | +0.01 % | 149.1 uVrms | 145.9 uVrms | 1.244 V |
 
 The clip level is the differential output peak that a slow sine of 0.8 vdd on each input reaches, and the negative level equals it within 1 mV. The model's DC gain equals the fitted one (-0.035 dB at tt). The noise columns are at code 7 in the 20 MHz range, where the model is fitted, so the .noise column differs from the noise row at the corners whose swept code is not 7.
 
@@ -204,7 +204,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | tests/faults/calibration_wrong_sense.patch | the last bit of the search kept on the wrong comparator sense | calibration_bench |
 | tests/faults/calibration_comparator_swapped.patch | the comparator's inputs swapped in the hook-up of the replica (spice/rc_sensor.spice) | cutoff_calibrated_20m |
 
-In the CI run on 9ebde7f every fault was caught. The biquad 2 fault moved cutoff_20m to -31.2 % at slow_hot (three corners outside 5 %), and with the bracketing trim search its ac runs took under 5 minutes instead of the 24 minutes of the full search. The driver fault moved model_cutoff_20m to between -7.8 % and +7.1 %, the logic fault gave 127 failures of calibration_bench, and the comparator-swap fault drove the search to an end code, which put cutoff_calibrated_20m between -39.3 % and +75.4 % at the four corners. The layout fault fails LVS in signoff/amp.toml.
+In the CI run on b034075 every fault was caught. The biquad 2 fault moved cutoff_20m to -31.2 % at slow_hot (three corners outside 5 %), and with the bracketing trim search its ac runs took under 5 minutes instead of the 24 minutes of the full search. The driver fault moved model_cutoff_20m to between -7.8 % and +7.1 %, the logic fault gave 127 failures of calibration_bench, and the comparator-swap fault drove the search to an end code, which put cutoff_calibrated_20m between -39.3 % and +75.4 % at the four corners. The layout fault fails LVS in signoff/amp.toml.
 
 ## 8. Plots
 
@@ -237,7 +237,7 @@ The response, cutoff and noise curves were drawn by `make datasheet RUN=FOLDER` 
 - During start-up biquad 1 oscillates at about 100 MHz for about 1 us while its outputs sit at the rail (doc/notes/startup_oscillation.md). The start-up rows are met.
 - Only the amplifier is drawn. The banks, driver, bias cells, resistors, replica and comparator are simulated as schematics with estimated wire loads.
 - The reference cascode of bias_mirror runs linear at the hot corners (signoff/pending).
-- The calibration bench was run at the four corners. Its drift at the crossings comes from runs outside CI (doc/notes/crossings.md).
+- The calibration bench runs at the four corners in CI. Its results at the crossings come from runs outside CI (doc/notes/crossings.md).
 - THD against amplitude on the transistors was run at one point only (0.6 Vppd). The model's THD rests on a hard clip, and its offset and noise are not those of the transistors (design review finding 22, not built yet).
 - The model was run in Icarus only.
-- CI takes 29 minutes on 8 cores, against the 20-minute aim of the plan (README, section 6).
+- CI takes 24 minutes on 8 cores, against the 20-minute aim of the plan (README, section 6).

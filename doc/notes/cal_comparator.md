@@ -161,6 +161,8 @@ inn is raised by 0.05 mV to 0.21 mV through the divider's 12.6 kohm. offset_mv i
 
 ## 8. Open items
 
+The NMOS halves of the sampling switches (section 6) raised the offset spread. In the CI run on b034075 the 30 samples at tt read a mean of +0.09 mV and a sigma of 0.97 mV, so three sigma about the mean reaches -2.83 mV to +3.01 mV, just outside the 3 mV of the row comparator_offset, which stands in signoff/pending. The NMOS halves are minimum devices and have not been sized or given dummies for matching yet.
+
 The delay reaches 6.75 ns at slow_hot (clock edge to out, 0.05 mV at the input), against 3.2 ns for the first cut. It still ends inside the 10 ns evaluation half of the 50 MHz clock, with about 3 ns of margin, but the weak tail trades speed for offset and there is no further room in that direction.
 
 The shares of the input pair, the PMOS latch, the output resets and the gating NORs were not measured again on the final design (section 4). The 30-sample sigma of 0.83 mV agrees with the estimate of about 0.93 mV within the accuracy of 30 samples.

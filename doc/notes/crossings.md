@@ -90,6 +90,17 @@ The comparator deck benches/comparator_offset.sp was run at the crossings too, o
 
 The kick stays under 1 mV and the decision ends inside the 10 ns evaluation half of the clock at every crossing.
 
+The calibration bench (co-simulated search on the transistor sensor, then the filter's AC) was run at the four crossings with `scripts/run_crossing_command.sh CROSSING CELLS python3 benches/calibration/calibration_bench.py search`, on the cell netlist of the CI run on b034075. The code at -40 C follows from the sensor's crossings at -40 C, and the drift error is the cutoff at 125 C with that code held.
+
+| Crossing | Code | Calibrated error, 20 MHz / 10 MHz | Code at -40 C | Error at 125 C with the -40 C code, 20 MHz / 10 MHz |
+|---|---|---|---|---|
+| fast_hot_low | 12 | -1.84 % / -0.86 % | 13 | -5.02 % / -3.93 % |
+| slow_hot_fast_passives | 12 | -0.72 % / -0.78 % | 13 | -3.97 % / -3.92 % |
+| fast_cold_slow_passives | 3 | +0.50 % / +0.32 % | 3 | -4.40 % / -3.61 % |
+| slow_cold_high | 3 | +0.39 % / +0.21 % | 3 | -2.67 % / -2.73 % |
+
+The calibrated cutoff is within 5 % at every crossing. A code picked at -40 C and held at 125 C puts the 20 MHz cutoff at -5.02 % at fast_hot_low, just outside the limit, so the datasheet requires a new search after a temperature change (section 5.3 of the datasheet). Both ranges use the same code, but in the 10 MHz range the same code lands up to 1.1 % higher.
+
 ## 6. Whole Filter
 
 Two of the crossings can be reached from a locked corner by changing only the temperature and the supply, so the filter's ac bench was run there with the extracted amplifier:
