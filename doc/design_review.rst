@@ -273,7 +273,9 @@ with its fix and coverage.
        shift of half a step with the threshold moved by 3 mV.
      - Own rows calibration_margin (calibration_margin.margin_err_pct,
        within 5 %) at every corner and comparator_offset (three sigma of
-       30 samples at tt within 3 mV).
+       30 samples at tt within 3 mV). calibration_margin is missed at
+       slow_cold, where the comparator decides far later than the bench's
+       3.6 ns sample instant; open in signoff/pending.
    * - 26
      - A resistor-ratio row cannot fail on an extraction of capacitance
        only.

@@ -57,12 +57,13 @@ amp_bias_filter takes ibp, ibo and ibn and returns nb, no and pb through rppd an
 
 ## 3. Results
 
-The following table gives every row of the specification and of the project's own at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold. Both amplifiers are the netlist extracted from the drawn layout (capacitance only), and every other cell, rc_replica and cal_comparator included, is its schematic, so the sign-off labels each row "met on the schematic". Every figure comes from the CI run of `signoff run signoff/addaf.toml` in a fresh clone on commit b034075. Noise is an estimate from .noise. The model rows compare the model with the transistors of the same run, and the logic rows come from Icarus and the stock OpenROAD flow.
+The following table gives every row of the specification and of the project's own at the typical corner (tt, 1.2 V, 27 C, with THD at 1.08 V) and its worst value over the four corners tt, slow_cold, slow_hot and fast_cold. Both amplifiers are the netlist extracted from the drawn layout (capacitance only), and every other cell, rc_replica and cal_comparator included, is its schematic, so the sign-off labels each row "met on the schematic". Every figure comes from the CI run of `signoff run signoff/addaf.toml` in a fresh clone on commit b034075. Noise is an estimate from .noise. The untrimmed row comes from the ac bench run alone at each corner (`signoff sim signoff/addaf.toml ac --corner CORNER`) on 8729bb4, whose circuits and benches are those of b034075; its trimmed cutoffs equal the table's. The model rows compare the model with the transistors of the same run, and the logic rows come from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
 | cutoff_20m, after trim by sweep | within ±5 % | -0.05 % | +2.24 % (slow_hot) | ac |
 | cutoff_10m, after trim by sweep | within ±5 % | -0.15 % | +1.93 % (slow_hot) | ac |
+| -3 dB cutoff error at code 7 (untrimmed), 20 MHz / 10 MHz range | reported | -0.07 % / -0.16 % | -19.05 % / -18.97 % (slow_hot) to +24.15 % / +23.86 % (fast_cold) | ac |
 | gain_20m / gain_10m | 0 dB ±0.5 dB | -0.038 dB | -0.055 dB (fast_cold) | ac |
 | peaking_20m | at most 0.5 dB | 0.005 dB | 0.151 dB (slow_hot) | ac |
 | peaking_10m | at most 0.5 dB | 0 dB | 0.004 dB (slow_hot) | ac |
@@ -84,7 +85,7 @@ The following table gives every row of the specification and of the project's ow
 | driver_gap (own row), smallest break-before-make gap of any bank group | at least 0 ps | 271 ps | 177 ps (fast_cold) | driver |
 | cutoff_calibrated_20m (own row), code from the co-simulated search on the transistor replica and comparator | within ±5 % | -0.07 % | +2.22 % (slow_hot) | calibration |
 | cutoff_calibrated_10m (own row) | within ±5 % | -0.16 % | +1.92 % (slow_hot) | calibration |
-| calibration_margin (own row), worst calibrated error of a die whose RC lies within half a step of the corner, threshold moved by 3 mV | at most 5 % | 3.24 % | 4.08 % (slow_cold) | calibration_margin |
+| calibration_margin (own row), worst calibrated error of a die whose RC lies within half a step of the corner, threshold moved by 3 mV | at most 5 % | 3.24 % | 4.08 % (slow_cold) as printed, but missed at slow_cold, open in signoff/pending | calibration_margin |
 | comparator_offset (own row), three sigma of 30 mismatch samples about the mean | within ±3 mV | -2.83 mV to +3.01 mV, missed, open in signoff/pending | tt only | comparator_offset |
 | calibration_rounding (own row), searches 0.04 code either side of a half-way point | both codes right | missed (6 and 6, where 6 and 7 are due) | tt only, open in signoff/pending | calibration_rounding |
 | model_cutoff_20m, model against transistors at the swept code | within ±3 % | -0.47 % | -0.79 % (slow_hot) | model |
@@ -95,7 +96,7 @@ The following table gives every row of the specification and of the project's ow
 | calibration_hold_slow, calibration_hold_fast | at least 0 ns | 0.335 ns, 0.113 ns | flow corners | calibration_flow |
 | calibration_derate, calibration_routing | at least 5 %, no violation | 5.00 %, 0 | | calibration_flow |
 
-The run ends SIGNOFF OPEN: every row is met at every corner except calibration_rounding and comparator_offset, which stand in signoff/pending with their analysis (doc/notes/rc_replica.md, section 6, and doc/notes/cal_comparator.md). All five planted faults are caught: the biquad 2 fault by cutoff_20m (-31.2 % at slow_hot), the driver fault by model_cutoff_20m (-7.8 % to +7.1 %), the logic fault by calibration_bench (127 failures), the comparator-swap fault by cutoff_calibrated_20m (-39.3 % to +75.4 %), and the layout fault by LVS in signoff/amp.toml.
+The run ends SIGNOFF OPEN: every row is met at every corner except calibration_rounding and comparator_offset, which stand in signoff/pending with their analysis (doc/notes/rc_replica.md, section 6, and doc/notes/cal_comparator.md). calibration_margin is missed at slow_cold, although the sign-off reads the bench's 4.08 % there as met. The margin bench samples the replica's ramp 3.6 ns before the deciding clock edge, the comparator's aperture at tt on a slow ramp, while at slow_cold the comparator, fed by the replica's ramp, decides far later after the crossing than that, so a die near a rounding boundary there can take the code below the one the bench gives it. The item stands in signoff/pending (doc/datasheet.md, section 5.2). All five planted faults are caught: the biquad 2 fault by cutoff_20m (-31.2 % at slow_hot), the driver fault by model_cutoff_20m (-7.8 % to +7.1 %), the logic fault by calibration_bench (127 failures), the comparator-swap fault by cutoff_calibrated_20m (-39.3 % to +75.4 %), and the layout fault by LVS in signoff/amp.toml.
 
 The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the CI run on b1209ac (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist. The amplifier has not changed since, and the CI run on b034075 ends SIGNOFF PASS for it again.
 

@@ -68,15 +68,16 @@ THD is given at 1.08 V and power at tt only.
 
 ## 4. Electrical characteristics
 
-The following table gives every row over the four corners, after trim at the code that a sweep picks, or at the code of the co-simulated calibration where the row says so. The source is the transistor netlist with both amplifiers extracted from their drawn layout (capacitance only) and every other cell as its schematic. Every figure comes from the CI run of `signoff run signoff/addaf.toml` on commit b034075. Output noise is an estimate from .noise.
+The following table gives every row over the four corners, after trim at the code that a sweep picks, or at the code of the co-simulated calibration where the row says so. The source is the transistor netlist with both amplifiers extracted from their drawn layout (capacitance only) and every other cell as its schematic. Every figure comes from the CI run of `signoff run signoff/addaf.toml` on commit b034075, except the untrimmed cutoff errors, which come from the ac bench run alone at each corner (`signoff sim signoff/addaf.toml ac --corner CORNER`) on 8729bb4, whose circuits and benches are those of b034075 and whose trimmed cutoffs equal that run's. Output noise is an estimate from .noise.
 
 | Parameter | Row | Condition | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|---|---|
 | -3 dB cutoff error, 20 MHz range | cutoff_20m | code by sweep | -0.82 (fast_cold) | -0.05 | +2.24 (slow_hot) | % |
 | -3 dB cutoff error, 10 MHz range | cutoff_10m | code by sweep | -0.88 (fast_cold) | -0.15 | +1.93 (slow_hot) | % |
+| -3 dB cutoff error at code 7 (untrimmed), 20 MHz / 10 MHz range | cutoff_20m, cutoff_10m (spread reported) | code 7 | -19.05 / -18.97 (slow_hot) | -0.07 / -0.16 | +24.15 / +23.86 (fast_cold) | % |
 | -3 dB cutoff error, 20 MHz range | cutoff_calibrated_20m | code by the co-simulated search | -0.81 (fast_cold) | -0.07 | +2.22 (slow_hot) | % |
 | -3 dB cutoff error, 10 MHz range | cutoff_calibrated_10m | code by the co-simulated search | -0.86 (fast_cold) | -0.16 | +1.92 (slow_hot) | % |
-| Worst calibrated error of a die within half a step of the corner's RC | calibration_margin | threshold moved by 3 mV | 2.79 (fast_cold) | 3.24 | 4.08 (slow_cold) | % |
+| Worst calibrated error of a die within half a step of the corner's RC | calibration_margin | threshold moved by 3 mV | 2.79 (fast_cold) | 3.24 | 4.08 (slow_cold) as printed; missed at slow_cold (section 5.2) | % |
 | Passband gain, 20 MHz range | gain_20m | 100 kHz | -0.055 (fast_cold) | -0.038 | -0.013 (slow_cold) | dB |
 | Passband gain, 10 MHz range | gain_10m | 100 kHz | -0.055 (fast_cold) | -0.038 | -0.013 (slow_cold) | dB |
 | Peaking, 20 MHz range | peaking_20m | | 0.000 | 0.005 | 0.151 (slow_hot) | dB |
@@ -99,7 +100,7 @@ The following table gives every row over the four corners, after trim at the cod
 | Smallest break-before-make gap of the bank drive | driver_gap | every group, both edges | 177 (fast_cold) | 271 | 438 (slow_hot) | ps |
 | Comparator offset, mean and three sigma of 30 mismatch samples | comparator_offset | tt, slow ramp | -2.83 | 0.09 | +3.01 | mV |
 
-The limits are those of the specification and of the project's own rows: cutoff within 5 %, calibration margin at most 5 %, gain within 0.5 dB, peaking at most 0.5 dB, attenuation at least 60 dB, shape at most 0.5 dB, THD at most -46 dB (stretch -55 dB), noise at most 300 uVrms, offset within 15 mV, power at most 25 mW, function at least 10 dB, settling at most 200 ns (stretch), phase margins at least 45 deg, start-up at most 5 us, start-up common mode within 50 mV, vcm within 20 mV, break-before-make gap at least 0 and comparator offset within 3 mV. Every row is met at every corner except comparator_offset, whose three sigma reaches 3.01 mV (sigma 0.97 mV), and the co-simulated rounding check (section 5.4). Both stand in signoff/pending. The drawn amplifier alone, closed in biquad 2's network at code 15 of the 10 MHz range, has a phase margin of 57.0 deg to 66.8 deg over the corners (signoff/amp.toml).
+The limits are those of the specification and of the project's own rows: cutoff within 5 %, calibration margin at most 5 %, gain within 0.5 dB, peaking at most 0.5 dB, attenuation at least 60 dB, shape at most 0.5 dB, THD at most -46 dB (stretch -55 dB), noise at most 300 uVrms, offset within 15 mV, power at most 25 mW, function at least 10 dB, settling at most 200 ns (stretch), phase margins at least 45 deg, start-up at most 5 us, start-up common mode within 50 mV, vcm within 20 mV, break-before-make gap at least 0 and comparator offset within 3 mV. Every row is met at every corner except comparator_offset, whose three sigma reaches 3.01 mV (sigma 0.97 mV), the co-simulated rounding check (section 5.4), and calibration_margin, which is missed at slow_cold although its bench prints 4.08 % there (section 5.2). All three stand in signoff/pending. The drawn amplifier alone, closed in biquad 2's network at code 15 of the 10 MHz range, has a phase margin of 57.0 deg to 66.8 deg over the corners (signoff/amp.toml).
 
 ## 5. Trim and calibration
 
@@ -120,7 +121,7 @@ The following table gives the codes at each corner. The sweep code is the one wh
 | slow_hot | 2 | 2 | 2.426 / 2.379 | 2.516 | +2.22 % / +1.92 % | 3.84 % |
 | fast_cold | 13 | 13 | 12.752 / 12.731 | 12.614 | -0.81 % / -0.86 % | 2.79 % |
 
-A search takes 10.17 us from the release of reset at every corner, and it picks the sweep's code at every corner. At slow_hot both the filter's ideal code (2.43 and 2.38) and the sensor's (2.52) lie near the half-way point 2.5, so a die a little slower than that corner can take code 3 and land near -3 % (section 5.3). The worst-die column is the calibration_margin row: the largest calibrated error over a global RC shift of half a step either way about the corner, with the comparator threshold moved by plus and minus 3 mV. The budget of that error is compared with the measured terms below.
+A search takes 10.17 us from the release of reset at every corner, and it picks the sweep's code at every corner. At slow_hot both the filter's ideal code (2.43 and 2.38) and the sensor's (2.52) lie near the half-way point 2.5, so a die a little slower than that corner can take code 3 and land near -3 % (section 5.3). The worst-die column is the calibration_margin row: the largest calibrated error over a global RC shift of half a step either way about the corner, with the comparator threshold moved by plus and minus 3 mV. The row is missed at slow_cold, where its 4.08 % is not a bound. The bench finds the search's code from standalone crossings with a fixed sample instant 3.6 ns before the deciding (99th) clock edge, the comparator's aperture at tt from the slow-ramp deck of comparator_offset, at every corner. At slow_cold the clocked comparator, fed by the replica's ramp, decides far later after the crossing than that, so a die near a rounding boundary there takes the code below the one that the bench gives it, and lands up to a step higher. The co-simulated search at the corner itself still picks the sweep's code 3, whose ramp crosses vth 45 ns before the deciding edge (crossing_c03_ns, 1934.7 ns after the release edge, in the run of `signoff sim signoff/addaf.toml calibration_margin --corner slow_cold` on 8729bb4), so the calibrated rows are met. The budget of the error is compared with the measured terms below.
 
 | Term | Budget | Measured | Source |
 |---|---|---|---|
@@ -128,8 +129,8 @@ A search takes 10.17 us from the release of reset at every corner, and it picks 
 | sensor against filter, after centring | 0.6 % | 0.14 code, 0.71 % at slow_hot (10 MHz range) | calibration_margin, code gaps |
 | comparator offset, three sigma | 0.75 % | 3.01 mV, 0.75 % | comparator_offset, 30 samples at tt |
 | non-linearity of the filter and replica banks | 0.55 % | 0.077 step (filter, 10 MHz range, slow_hot) and 0.024 step (replica), 0.53 % | calibration_margin |
-| sampling instant, comparator aperture and delay | 0.3 % | aperture 2.0 ns to 4.3 ns, 0.1 % to 0.2 % | comparator_offset deck, nominal |
-| sum | 4.8 % | worst die 4.08 % (slow_cold) | calibration_margin |
+| sampling instant, comparator aperture and delay | 0.3 % | aperture 2.0 ns to 4.3 ns, 0.1 % to 0.2 %; does not hold at slow_cold, where the comparator decides far later after the crossing | comparator_offset deck, nominal |
+| sum | 4.8 % | worst die 4.08 % (slow_cold) with the 3.6 ns sample instant; missed at slow_cold | calibration_margin |
 
 The filter's own steps in the 10 MHz range deviate by up to 0.077 step, over its 0.05-step share, and are open in signoff/pending. The co-simulated rounding check of section 5.4 shows a further effect that the standalone crossings of the margin bench do not contain.
 
@@ -144,7 +145,7 @@ At a fixed code the cutoff falls by about 0.024 % per degree, because the rppd r
 | slow_hot | 2 | 3 | -2.84 % / -3.01 % |
 | fast_cold | 13 | 13 | -4.81 % / -3.69 % |
 
-Both ranges always use the same code, because bank B follows the same trim bits, but one code can serve the two ranges differently by up to 1.1 % (fast_cold at 125 C). The code picked at -40 C differs from the code picked at 125 C at slow_hot (3 against 2), and held over 165 C a code drifts to -4.81 % at fast_cold, close to the limit. With the worst-die error of 4.08 %, the radar must recalibrate whenever the die temperature has moved by more than 35 C since the last search, or on every request between chirps where that cannot be bounded. A search takes 10.2 us and can run in any gap between chirps (section 5.4). At the crossings, which combine the MOS corners with other passives, supply and temperature (runs outside CI, doc/notes/crossings.md), the calibrated cutoff stays within 5 %, but the code picked at -40 C and held at 125 C reaches -5.02 % in the 20 MHz range at ff with bcs passives, 1.08 V and 125 C.
+Both ranges always use the same code, because bank B follows the same trim bits, but one code can serve the two ranges differently by up to 1.1 % (fast_cold at 125 C). The code picked at -40 C differs from the code picked at 125 C at slow_hot (3 against 2), and a code picked at -40 C and held at 125 C drifts to -4.81 % at fast_cold, close to the limit. Held the other way, the cutoff rises: a code picked at 125 C and held at -40 C leaves the ±5 % band at slow_hot in both ranges, since code 2, picked at slow_hot, gives +5.53 % in the 20 MHz range and +5.08 % in the 10 MHz range at slow_cold conditions (the code-2 cutoff runs of `signoff sim signoff/addaf.toml calibration_margin --corner slow_cold` on 8729bb4). The rule that the radar recalibrate whenever the die temperature has moved by more than 35 C since the last search, or on every request between chirps where that cannot be bounded, rests on the worst-die error of 4.08 %. That figure does not hold at slow_cold (section 5.2), and there the rule leaves no margin. A search takes 10.2 us and can run in any gap between chirps (section 5.4). At the crossings, which combine the MOS corners with other passives, supply and temperature (runs outside CI, doc/notes/crossings.md), the calibrated cutoff stays within 5 %, but the code picked at -40 C and held at 125 C reaches -5.02 % in the 20 MHz range at ff with bcs passives, 1.08 V and 125 C.
 
 ### 5.4 Calibration sequence
 
@@ -233,8 +234,9 @@ The response, cutoff and noise curves were drawn by `make datasheet RUN=FOLDER` 
 ## 9. Not run and open
 
 - The co-simulated rounding check is not met (section 5.4), and the margin bench rests on standalone crossings of the sensor, which the search does not reproduce exactly.
+- calibration_margin is missed at slow_cold: its bench samples the replica's ramp 3.6 ns before the deciding clock edge, while at slow_cold the comparator decides far later after the crossing (section 5.2).
 - The filter's steps in the 10 MHz range deviate by up to 0.077 step, and the replica's by 0.078 step at the fast hot crossing with bcs passives, over the 0.05 step of the calibration budget.
-- During start-up biquad 1 oscillates at about 100 MHz for about 1 us while its outputs sit at the rail (doc/notes/startup_oscillation.md). The start-up rows are met.
+- During start-up biquad 1 oscillates while its outputs sit at the rail, and the oscillation reaches outp and outn. Under the startup bench's conditions (supply and reference ramped over 1 us, 100 ohm differential source at vcm, 2 pF per output, code 7, no initial condition) the differential output swings by up to 0.55 V peak to peak at about 100 MHz at slow_cold, until 1.2 us after the end of the ramp, and by up to 0.42 V peak to peak at about 150 MHz at tt, until 0.6 us after it (doc/notes/startup_oscillation.md). An ADC behind the filter sees this swing during start-up. The start-up rows are met.
 - Only the amplifier is drawn. The banks, driver, bias cells, resistors, replica and comparator are simulated as schematics with estimated wire loads.
 - The reference cascode of bias_mirror runs linear at the hot corners (signoff/pending).
 - The calibration bench runs at the four corners in CI. Its results at the crossings come from runs outside CI (doc/notes/crossings.md).

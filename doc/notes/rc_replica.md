@@ -81,4 +81,4 @@ The switch is now two NMOS in series with the node between them lifted to vdd by
 - dnl_steps at fast_hot_low is 0.078, above the 0.05 step of the bank non-linearity budget. The leakage paths left are the upper switch, which still conducts while ramp is near 0 V after the release, and the ties of the on groups. Their shares were not separated.
 - The unit is the biquad 2 shunt-bank unit (19.535 um) of spice/addaf.spice. The 5.255 um unit is that biquad's feedback-bank unit (0.042 pF). With it R_rep would be about 975 units, whose own capacitance to the substrate (about 1 fF per unit in the kit's model) would be about as large as the 1 pF bank.
 - The switches are single-finger devices of up to 32 um, and a layout will split them into fingers.
-- The co-simulated rounding cases fail at tt. With the replica set 0.04 code either side of the half-way point 6.5 by a capacitor on ramp, the searches must pick 6 and 7. Three designs were tried. With PMOS-only sampling switches in the comparator both searches picked 7: a trace of the search below the half-way point showed the ramp of its last bit 8 mV to 11 mV above a standalone run of the same code from 1.1 us after its release, because the hold capacitor on inp kept the level of the previous bit's ramp while the ramp was below the PMOS threshold and shared it when the switch conducted again (0.45 code early). A transient with the same rc_reset and trial waveforms from sources, without Icarus, gave the same trace, so the effect lies in the circuit. With NMOS halves added to the switches both searches picked 6, and they still did with the benches' sample instant moved 3.6 ns earlier by the comparator's aperture. The search therefore still decides more than 0.04 code (3.3 ns) later than the standalone crossings predict, and the cause of the remainder is not traced. The rounding row stays open in signoff/pending. The calibration_margin row rests on standalone crossings and may read optimistic by that remainder.
+- The co-simulated rounding cases fail at tt. With the replica set 0.04 code either side of the half-way point 6.5 by a capacitor on ramp, the searches must pick 6 and 7. Three designs were tried. With PMOS-only sampling switches in the comparator both searches picked 7: a trace of the search below the half-way point showed the ramp of its last bit 8 mV to 11 mV above a standalone run of the same code from 1.1 us after its release, because the hold capacitor on inp kept the level of the previous bit's ramp while the ramp was below the PMOS threshold and shared it when the switch conducted again (0.45 code early). A transient with the same rc_reset and trial waveforms from sources, without Icarus, gave the same trace, so the effect lies in the circuit. With NMOS halves added to the switches both searches picked 6, and they still did with the benches' sample instant moved 3.6 ns earlier by the comparator's aperture. The search therefore still decides more than 0.04 code (3.3 ns) later than the standalone crossings predict, and the cause of the remainder is not traced. The rounding row stays open in signoff/pending. The calibration_margin row rests on standalone crossings with the 3.6 ns sample instant, and it is missed at slow_cold, where the comparator decides far later after the crossing (doc/datasheet.md, section 5.2).
