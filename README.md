@@ -96,7 +96,7 @@ The following table gives every row of the specification and of the project's ow
 | calibration_hold_slow, calibration_hold_fast | at least 0 ns | 0.335 ns, 0.113 ns | flow corners | calibration_flow |
 | calibration_derate, calibration_routing | at least 5 %, no violation | 5.00 %, 0 | | calibration_flow |
 
-The run ends SIGNOFF OPEN: every row is met at every corner except calibration_rounding and comparator_offset, which stand in signoff/pending with their analysis (doc/notes/rc_replica.md, section 6, and doc/notes/cal_comparator.md). calibration_margin is missed at slow_cold, although the sign-off reads the bench's 4.08 % there as met. The margin bench samples the replica's ramp 3.6 ns before the deciding clock edge, the comparator's aperture at tt on a slow ramp, while at slow_cold the comparator, fed by the replica's ramp, decides far later after the crossing than that, so a die near a rounding boundary there can take the code below the one the bench gives it. The item stands in signoff/pending (doc/datasheet.md, section 5.2). All five planted faults are caught: the biquad 2 fault by cutoff_20m (-31.2 % at slow_hot), the driver fault by model_cutoff_20m (-7.8 % to +7.1 %), the logic fault by calibration_bench (127 failures), the comparator-swap fault by cutoff_calibrated_20m (-39.3 % to +75.4 %), and the layout fault by LVS in signoff/amp.toml.
+The run ends SIGNOFF OPEN: every row is met at every corner except calibration_rounding and comparator_offset, which stand in signoff/pending with their analysis (doc/notes/rc_replica.md, section 6, and doc/notes/cal_comparator.md). calibration_margin is missed at slow_cold, although the sign-off reads the bench's 4.08 % there as met: the bench samples the replica's ramp 3.6 ns before the deciding clock edge, while at slow_cold the comparator decides far later after the crossing (doc/datasheet.md, section 5.2, and signoff/pending). All five planted faults are caught: the biquad 2 fault by cutoff_20m (-31.2 % at slow_hot), the driver fault by model_cutoff_20m (-7.8 % to +7.1 %), the logic fault by calibration_bench (127 failures), the comparator-swap fault by cutoff_calibrated_20m (-39.3 % to +75.4 %), and the layout fault by LVS in signoff/amp.toml.
 
 The drawn amplifier has a configuration of its own, signoff/amp.toml, whose row closes one amplifier alone in biquad 2's network at its largest capacitors (10 MHz range, code 15). The following table gives its figures from the CI run on b1209ac (SIGNOFF PASS, DRC and LVS clean), on the extracted netlist. The amplifier has not changed since, and the CI run on b034075 ends SIGNOFF PASS for it again.
 

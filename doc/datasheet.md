@@ -121,7 +121,7 @@ The following table gives the codes at each corner. The sweep code is the one wh
 | slow_hot | 2 | 2 | 2.426 / 2.379 | 2.516 | +2.22 % / +1.92 % | 3.84 % |
 | fast_cold | 13 | 13 | 12.752 / 12.731 | 12.614 | -0.81 % / -0.86 % | 2.79 % |
 
-A search takes 10.17 us from the release of reset at every corner, and it picks the sweep's code at every corner. At slow_hot both the filter's ideal code (2.43 and 2.38) and the sensor's (2.52) lie near the half-way point 2.5, so a die a little slower than that corner can take code 3 and land near -3 % (section 5.3). The worst-die column is the calibration_margin row: the largest calibrated error over a global RC shift of half a step either way about the corner, with the comparator threshold moved by plus and minus 3 mV. The row is missed at slow_cold, where its 4.08 % is not a bound. The bench finds the search's code from standalone crossings with a fixed sample instant 3.6 ns before the deciding (99th) clock edge, the comparator's aperture at tt from the slow-ramp deck of comparator_offset, at every corner. At slow_cold the clocked comparator, fed by the replica's ramp, decides far later after the crossing than that, so a die near a rounding boundary there takes the code below the one that the bench gives it, and lands up to a step higher. The co-simulated search at the corner itself still picks the sweep's code 3, whose ramp crosses vth 45 ns before the deciding edge (crossing_c03_ns, 1934.7 ns after the release edge, in the run of `signoff sim signoff/addaf.toml calibration_margin --corner slow_cold` on 8729bb4), so the calibrated rows are met. The budget of the error is compared with the measured terms below.
+A search takes 10.17 us from the release of reset at every corner, and it picks the sweep's code at every corner. At slow_hot both the filter's ideal code (2.43 and 2.38) and the sensor's (2.52) lie near the half-way point 2.5, so a die a little slower than that corner can take code 3 and land near -3 % (section 5.3). The worst-die column is the calibration_margin row: the largest calibrated error over a global RC shift of half a step either way about the corner, with the comparator threshold moved by plus and minus 3 mV. The row is missed at slow_cold, where its 4.08 % is not a bound. The bench finds the search's code from standalone crossings with a fixed sample instant 3.6 ns before the deciding (99th) clock edge, the comparator's aperture at tt from the slow-ramp deck of comparator_offset, at every corner. At slow_cold the clocked comparator, fed by the replica's ramp, decides far later after the crossing than that, so a die near a rounding boundary there takes the code below the one that the bench gives it, and lands up to a step higher. The co-simulated search at the corner itself still picks the sweep's code 3, whose ramp crosses vth 45 ns before the deciding edge (crossing_c03_ns, 1934.7 ns after the release edge, in the run of `signoff sim signoff/addaf.toml calibration_margin --corner slow_cold` on 8729bb4, replica and comparator as schematics), so the calibrated rows are met. The budget of the error is compared with the measured terms below.
 
 | Term | Budget | Measured | Source |
 |---|---|---|---|
@@ -145,7 +145,7 @@ At a fixed code the cutoff falls by about 0.024 % per degree, because the rppd r
 | slow_hot | 2 | 3 | -2.84 % / -3.01 % |
 | fast_cold | 13 | 13 | -4.81 % / -3.69 % |
 
-Both ranges always use the same code, because bank B follows the same trim bits, but one code can serve the two ranges differently by up to 1.1 % (fast_cold at 125 C). The code picked at -40 C differs from the code picked at 125 C at slow_hot (3 against 2), and a code picked at -40 C and held at 125 C drifts to -4.81 % at fast_cold, close to the limit. Held the other way, the cutoff rises: a code picked at 125 C and held at -40 C leaves the ±5 % band at slow_hot in both ranges, since code 2, picked at slow_hot, gives +5.53 % in the 20 MHz range and +5.08 % in the 10 MHz range at slow_cold conditions (the code-2 cutoff runs of `signoff sim signoff/addaf.toml calibration_margin --corner slow_cold` on 8729bb4). The rule that the radar recalibrate whenever the die temperature has moved by more than 35 C since the last search, or on every request between chirps where that cannot be bounded, rests on the worst-die error of 4.08 %. That figure does not hold at slow_cold (section 5.2), and there the rule leaves no margin. A search takes 10.2 us and can run in any gap between chirps (section 5.4). At the crossings, which combine the MOS corners with other passives, supply and temperature (runs outside CI, doc/notes/crossings.md), the calibrated cutoff stays within 5 %, but the code picked at -40 C and held at 125 C reaches -5.02 % in the 20 MHz range at ff with bcs passives, 1.08 V and 125 C.
+Both ranges always use the same code, because bank B follows the same trim bits, but one code can serve the two ranges differently by up to 1.1 % (fast_cold at 125 C). The code picked at -40 C differs from the code picked at 125 C at slow_hot (3 against 2), and a code picked at -40 C and held at 125 C drifts to -4.81 % at fast_cold, close to the limit. Held the other way, the cutoff rises: a code picked at 125 C and held at -40 C leaves the ±5 % band at slow_hot in both ranges, since code 2, picked at slow_hot, gives +5.53 % in the 20 MHz range and +5.08 % in the 10 MHz range at slow_cold conditions (the code-2 cutoff runs of `signoff sim signoff/addaf.toml calibration_margin --corner slow_cold` on 8729bb4, with the extracted amplifier). The rule that the radar recalibrate whenever the die temperature has moved by more than 35 C since the last search, or on every request between chirps where that cannot be bounded, rests on the worst-die error of 4.08 %. That figure does not hold at slow_cold (section 5.2), and there the rule leaves no margin. A search takes 10.2 us and can run in any gap between chirps (section 5.4). At the crossings, which combine the MOS corners with other passives, supply and temperature (runs outside CI, doc/notes/crossings.md), the calibrated cutoff stays within 5 %, but the code picked at -40 C and held at 125 C reaches -5.02 % in the 20 MHz range at ff with bcs passives, 1.08 V and 125 C.
 
 ### 5.4 Calibration sequence
 
@@ -234,7 +234,7 @@ The response, cutoff and noise curves were drawn by `make datasheet RUN=FOLDER` 
 ## 9. Not run and open
 
 - The co-simulated rounding check is not met (section 5.4), and the margin bench rests on standalone crossings of the sensor, which the search does not reproduce exactly.
-- calibration_margin is missed at slow_cold: its bench samples the replica's ramp 3.6 ns before the deciding clock edge, while at slow_cold the comparator decides far later after the crossing (section 5.2).
+- calibration_margin is missed at slow_cold (section 5.2).
 - The filter's steps in the 10 MHz range deviate by up to 0.077 step, and the replica's by 0.078 step at the fast hot crossing with bcs passives, over the 0.05 step of the calibration budget.
 - During start-up biquad 1 oscillates while its outputs sit at the rail, and the oscillation reaches outp and outn. Under the startup bench's conditions (supply and reference ramped over 1 us, 100 ohm differential source at vcm, 2 pF per output, code 7, no initial condition) the differential output swings by up to 0.55 V peak to peak at about 100 MHz at slow_cold, until 1.2 us after the end of the ramp, and by up to 0.42 V peak to peak at about 150 MHz at tt, until 0.6 us after it (doc/notes/startup_oscillation.md). An ADC behind the filter sees this swing during start-up. The start-up rows are met.
 - Only the amplifier is drawn. The banks, driver, bias cells, resistors, replica and comparator are simulated as schematics with estimated wire loads.
